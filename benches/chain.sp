@@ -1,0 +1,60 @@
+Emetrim whole circuit: supply ramp with the tone off, then a tone at the tap
+.include spice/det_core.spice
+.include spice/modulator.spice
+.include spice/emetrim.spice
+.option method=gear reltol=1e-4
+.param tone=0.12
+.param ton=1.5u
+.param count_from=2.25u
+.param period=62.5n
+
+* supply, bias current and reference ramp up together
+vdd vdd 0 pwl(0 0 200n {vdd})
+ibias vdd ibias pwl(0 0 200n 20u)
+vrefp vrefp 0 pwl(0 0 200n 0.3)
+vrefn vrefn 0 pwl(0 0 200n 0.1)
+
+* 16 MHz clock with 100 ps edges, running once the supply is up
+vclock clock_source 0 pulse(0 {vdd} 300n 100p 100p {period/2-100p} {period})
+rclock clock_source clk 100
+
+* tap selected, trim at mid-scale (code 16)
+ren vdd en 1k
+rsel sel 0 1k
+rbit0 t0 0 1k
+rbit1 t1 0 1k
+rbit2 t2 0 1k
+rbit3 t3 0 1k
+rbit4 vdd t4 1k
+
+* 2.4 GHz tone from a 50 ohm source at the tap; the test port idles terminated
+vlevel level 0 pwl(0 0 {ton} 0 {ton+2n} {tone})
+btone tone_source 0 v = v(level) * sin(2 * pi * 2.4e9 * time)
+rtap tone_source tap 50
+rtest test 0 50
+
+xdut tap test sel en t0 t1 t2 t3 t4 clk dout ibias vrefp vrefn vdd 0 emetrim
+
+.save v(dout) v(xdut.outp) v(xdut.outn) v(xdut.xmod.intp) v(xdut.xmod.intn) i(vdd)
+.tran 20p {count_from + 33 * period}
+
+.meas tran vout_off avg v(xdut.outp,xdut.outn) from=1.25u to={ton}
+.meas tran vout_on avg v(xdut.outp,xdut.outn) from={count_from} to={count_from + 32 * period}
+.meas tran supply_avg avg i(vdd) from={count_from} to={count_from + 32 * period}
+.meas tran conversion_gain param='(vout_on - vout_off) / tone'
+.meas tran supply_current_ma param='-supply_avg * 1e3'
+
+* settings of the count (benches/count.py)
+.meas tran count_from param='count_from'
+.meas tran count_period param='period'
+.meas tran count_cycles param='32'
+.meas tran count_fullscale param='0.2'
+.meas tran count_gain param='0'
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata count.dat v(dout) v(xdut.outp,xdut.outn) v(xdut.xmod.intp,xdut.xmod.intn)
+.endc
+.end
