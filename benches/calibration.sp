@@ -2,9 +2,9 @@ Emetrim two-point calibration through the test port, then three tones read at th
 .include spice/det_core.spice
 .include spice/modulator.spice
 .include spice/emetrim.spice
-.option method=gear reltol=1e-4
+.option method=gear
 .param period=62.5n
-.param step=0.6u
+.param step=0.5u
 .param cal_low=0.1
 .param cal_high=0.186
 .param tap_1=0.05
@@ -40,17 +40,31 @@ rtest test_source test 50
 rtap tap_source tap 50
 
 xdut tap test sel en t0 t1 t2 t3 t4 clk dout ibias vrefp vrefn vdd 0 emetrim
+xload dout_load dout vdd 0 sg13g2_inv_1
 
-.save v(xdut.outp) v(xdut.outn) v(xdut.xcore.rfin)
-.tran 20p {6*step}
+* The summing, integrator and CMFB nodes are reached only through capacitors, so they
+* are held near their working values for the operating point, and the phase latch starts
+* in phi2; without these the operating point fails at the slow corner.
+.ic v(xdut.xmod.sump)=0.2 v(xdut.xmod.sumn)=0.2 v(xdut.xmod.intp)={vdd/2} v(xdut.xmod.intn)={vdd/2} v(xdut.xmod.cmfb)={vdd-0.5}
+.nodeset v(clk)=0 v(xdut.xmod.xclk.q1)=0 v(xdut.xmod.xclk.q2)={vdd} v(xdut.xmod.p1)=0 v(xdut.xmod.p1e)=0 v(xdut.xmod.p1b)={vdd}
+.nodeset v(xdut.xmod.p2)={vdd} v(xdut.xmod.p2e)={vdd} v(xdut.xmod.p2b)=0 v(xdut.xmod.xclk.fb1)=0 v(xdut.xmod.xclk.fb2)={vdd}
+.nodeset v(xdut.xmod.xclk.f1a)={vdd} v(xdut.xmod.xclk.f2a)=0
+
+* filtered output as one vector, for the measures
+bdiff vout_diff 0 v = v(xdut.outp) - v(xdut.outn)
+
+.save v(vout_diff) v(xdut.xcore.rfin)
+* Steps are held to a tenth of the RF period, as in the chain bench; the shift that this
+* gives the mixer's output is the same for every tone, so calibration takes it out.
+.tran 41.67p {6*step}
 
 * filtered output over the last two clock cycles of each step
-.meas tran off_vout avg v(xdut.outp,xdut.outn) from={step-2*period} to={step}
-.meas tran cal_low_vout avg v(xdut.outp,xdut.outn) from={2*step-2*period} to={2*step}
-.meas tran cal_high_vout avg v(xdut.outp,xdut.outn) from={3*step-2*period} to={3*step}
-.meas tran tap_1_vout avg v(xdut.outp,xdut.outn) from={4*step-2*period} to={4*step}
-.meas tran tap_2_vout avg v(xdut.outp,xdut.outn) from={5*step-2*period} to={5*step}
-.meas tran tap_3_vout avg v(xdut.outp,xdut.outn) from={6*step-2*period} to={6*step}
+.meas tran off_vout avg v(vout_diff) from={step-2*period} to={step}
+.meas tran cal_low_vout avg v(vout_diff) from={2*step-2*period} to={2*step}
+.meas tran cal_high_vout avg v(vout_diff) from={3*step-2*period} to={3*step}
+.meas tran tap_1_vout avg v(vout_diff) from={4*step-2*period} to={4*step}
+.meas tran tap_2_vout avg v(vout_diff) from={5*step-2*period} to={5*step}
+.meas tran tap_3_vout avg v(vout_diff) from={6*step-2*period} to={6*step}
 .meas tran cal_low_level param='cal_low'
 .meas tran cal_high_level param='cal_high'
 .meas tran tap_1_level param='tap_1'

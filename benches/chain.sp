@@ -2,11 +2,13 @@ Emetrim whole circuit: supply ramp with the tone off, then a tone at the tap
 .include spice/det_core.spice
 .include spice/modulator.spice
 .include spice/emetrim.spice
-.option method=gear reltol=1e-4
+.option method=gear
 .param tone=0.12
-.param ton=1.5u
-.param count_from=2.25u
 .param period=62.5n
+.param clock_delay=250n
+.param ton={clock_delay + 8 * period}
+.param count_from={ton + 5 * period}
+.param cycles=32
 
 * supply, bias current and reference ramp up together
 vdd vdd 0 pwl(0 0 200n {vdd})
@@ -15,7 +17,7 @@ vrefp vrefp 0 pwl(0 0 200n 0.3)
 vrefn vrefn 0 pwl(0 0 200n 0.1)
 
 * 16 MHz clock with 100 ps edges, running once the supply is up
-vclock clock_source 0 pulse(0 {vdd} 300n 100p 100p {period/2-100p} {period})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 100p 100p {period/2-100p} {period})
 rclock clock_source clk 100
 
 * tap selected, trim at mid-scale (code 16)
@@ -34,22 +36,29 @@ rtap tone_source tap 50
 rtest test 0 50
 
 xdut tap test sel en t0 t1 t2 t3 t4 clk dout ibias vrefp vrefn vdd 0 emetrim
+xload dout_load dout vdd 0 sg13g2_inv_1
 
-.save v(dout) v(xdut.outp) v(xdut.outn) v(xdut.xmod.intp) v(xdut.xmod.intn) i(vdd)
-.tran 20p {count_from + 33 * period}
+* filtered output as one vector, for the measures
+bdiff vout_diff 0 v = v(xdut.outp) - v(xdut.outn)
 
-.meas tran vout_off avg v(xdut.outp,xdut.outn) from=1.25u to={ton}
-.meas tran vout_on avg v(xdut.outp,xdut.outn) from={count_from} to={count_from + 32 * period}
-.meas tran supply_avg avg i(vdd) from={count_from} to={count_from + 32 * period}
+* Steps are held to a tenth of the RF period. Against 10 ps steps, 20 ps read the mixer's
+* output 0.7 % low and 40 ps 4.5 % low. The count is judged against the filtered output of
+* the same run, so that shift moves only the gain, and it halves the CPU time.
+.save v(dout) v(vout_diff) v(xdut.outp) v(xdut.outn) v(xdut.xmod.intp) v(xdut.xmod.intn) i(vdd)
+.tran 41.67p {count_from + (cycles + 1) * period}
+
+.meas tran vout_off avg v(vout_diff) from={ton - 4 * period} to={ton}
+.meas tran vout_on avg v(vout_diff) from={count_from} to={count_from + cycles * period}
+.meas tran supply_avg avg i(vdd) from={count_from} to={count_from + cycles * period}
 .meas tran conversion_gain param='(vout_on - vout_off) / tone'
 .meas tran supply_current_ma param='-supply_avg * 1e3'
 
 * settings of the count (benches/count.py)
 .meas tran count_from param='count_from'
 .meas tran count_period param='period'
-.meas tran count_cycles param='32'
+.meas tran count_cycles param='cycles'
 .meas tran count_fullscale param='0.2'
-.meas tran count_gain param='0'
+.meas tran count_gain param='0.5'
 
 .control
 run

@@ -1,9 +1,10 @@
 """Trim search with the tone off: codes 15 and 16, then the predicted code and both its neighbours.
 
-Each code is one ngspice run of the whole macro from its operating point. Every run of a sample
-loads the same header, so the same seed draws the same mismatch in each."""
+Each group of codes is one ngspice run of the whole macro that steps the trim bits. Both runs of a
+sample load the same header, so the same seed draws the same mismatch in each."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,26 +18,29 @@ from waves import MeasureError, read_columns  # noqa: E402
 
 PERIOD = 62.5e-9
 FULLSCALE = 0.2
-SETTLE_CYCLES = 8
-CYCLES = 16
+CLOCK_DELAY = 20e-9
+FIRST_SETTLE = 26
+SETTLE = 10
+CYCLES = 8
+EDGE = 1e-9
 # The window opens this far into a clock cycle, where the integrator holds and DOUT is settled.
 WINDOW_PHASE = 0.0
 LAG = 0
 TOP_CODE = 31
 
-DECK = """* trim search, code {code}
+DECK = """* trim search, codes {codes}
 .include {header}
 .include {netlist}
 .include {root}/spice/det_core.spice
 .include {root}/spice/modulator.spice
 .include {root}/spice/emetrim.spice
-.option method=gear reltol=1e-4
+.option method=gear
 
 vdd vdd 0 {{vdd}}
 ibias vdd ibias dc 20u
 vrefp vrefp 0 0.3
 vrefn vrefn 0 0.1
-vclock clock_source 0 pulse(0 {{vdd}} 20n 100p 100p {half} {period})
+vclock clock_source 0 pulse(0 {{vdd}} {delay} 100p 100p {half} {period})
 rclock clock_source clk 100
 rtap tap 0 50
 rtest test 0 50
@@ -44,23 +48,54 @@ ren vdd en 1k
 rsel vdd sel 1k
 {bits}
 xdut tap test sel en t0 t1 t2 t3 t4 clk dout ibias vrefp vrefn vdd 0 emetrim
+xload dout_load dout vdd 0 sg13g2_inv_1
+
+* The summing, integrator and CMFB nodes are reached only through capacitors, so they
+* are held near their working values for the operating point, and the phase latch starts
+* in phi2; without these the operating point fails at the slow corner.
+.ic v(xdut.xmod.sump)=0.2 v(xdut.xmod.sumn)=0.2 v(xdut.xmod.intp)={{vdd/2}} v(xdut.xmod.intn)={{vdd/2}} v(xdut.xmod.cmfb)={{vdd-0.5}}
+.nodeset v(clk)=0 v(xdut.xmod.xclk.q1)=0 v(xdut.xmod.xclk.q2)={{vdd}} v(xdut.xmod.p1)=0 v(xdut.xmod.p1e)=0 v(xdut.xmod.p1b)={{vdd}}
+.nodeset v(xdut.xmod.p2)={{vdd}} v(xdut.xmod.p2e)={{vdd}} v(xdut.xmod.p2b)=0 v(xdut.xmod.xclk.fb1)=0 v(xdut.xmod.xclk.fb2)={{vdd}}
+.nodeset v(xdut.xmod.xclk.f1a)={{vdd}} v(xdut.xmod.xclk.f2a)=0
 
 .save v(dout) v(xdut.xmod.intp) v(xdut.xmod.intn)
-.tran 0.2n {stop}
+.tran 2n {stop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata code{code}.dat v(dout) v(xdut.xmod.intp,xdut.xmod.intn)
+wrdata {name}.dat v(dout) v(xdut.xmod.intp,xdut.xmod.intn)
 .endc
 .end
 """
 
 
-def deck(code, header, netlist, vdd):
-    bits = "\n".join(f"vbit{bit} t{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
-    stop = (SETTLE_CYCLES + CYCLES + 2) * PERIOD + 20e-9
-    return DECK.format(code=code, header=header, netlist=netlist, root=ROOT, bits=bits, stop=f"{stop:.6g}",
+def schedule(codes):
+    """Switching time of each code and the start of its counted window, then the end of the run."""
+    switches, windows, moment = [], [], CLOCK_DELAY
+    for index, code in enumerate(codes):
+        switches.append(moment)
+        windows.append(moment + ((FIRST_SETTLE if index == 0 else SETTLE) + WINDOW_PHASE) * PERIOD)
+        moment += ((FIRST_SETTLE if index == 0 else SETTLE) + CYCLES) * PERIOD
+    return switches, windows, moment + 2 * PERIOD
+
+
+def bit_sources(codes, switches, vdd):
+    """One PWL source a trim bit, stepping with 1 ns edges at each code change."""
+    lines = []
+    for bit in range(5):
+        levels = [vdd if code >> bit & 1 else 0 for code in codes]
+        points = [f"0 {levels[0]:g}"]
+        for moment, before, after in zip(switches[1:], levels, levels[1:]):
+            points.append(f"{moment:.6g} {before:g} {moment + EDGE:.6g} {after:g}")
+        lines.append(f"vbit{bit} t{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def deck(codes, name, header, netlist, vdd):
+    switches, windows, stop = schedule(codes)
+    return DECK.format(codes=" ".join(map(str, codes)), name=name, header=header, netlist=netlist, root=ROOT,
+                       bits=bit_sources(codes, switches, vdd), stop=f"{stop:.6g}", delay=f"{CLOCK_DELAY:.6g}",
                        half=f"{PERIOD / 2 - 100e-12:.6g}", period=f"{PERIOD:.6g}")
 
 
@@ -77,28 +112,29 @@ def chosen(offsets):
     return min(sorted(offsets), key=lambda code: abs(offsets[code]))
 
 
-def measure(code, folder, header, netlist, vdd):
-    path = folder / f"code{code}.sp"
-    path.write_text(deck(code, header, netlist, vdd))
+def measure(codes, name, folder, header, netlist, vdd):
+    """Effective input at the modulator for each code, from one run that steps through them."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck(codes, name, header, netlist, vdd))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"code{code}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stdout.lower().replace("reltol", ""):
-        raise MeasureError(f"ngspice failed on code {code}; see code{code}.log")
-    time, dout, vint = read_columns(folder / f"code{code}.dat", 3)
-    start = 20e-9 + (SETTLE_CYCLES + WINDOW_PHASE) * PERIOD
-    value, gain = effective_input(time, dout, vint, start, PERIOD, CYCLES, FULLSCALE, vdd / 2, LAG)
-    print(f"code_{code}_offset_mv = {value * 1e3:.5f}")
-    return value
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", done.stdout + done.stderr):
+        raise MeasureError(f"ngspice failed on codes {codes}; see {name}.log")
+    time, dout, vint = read_columns(folder / f"{name}.dat", 3)
+    offsets = {}
+    for code, start in zip(codes, schedule(codes)[1]):
+        offsets[code] = effective_input(time, dout, vint, start, PERIOD, CYCLES, FULLSCALE, vdd / 2, LAG)[0]
+        print(f"code_{code}_offset_mv = {offsets[code] * 1e3:.5f}")
+    return offsets
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-    offsets = {code: measure(code, folder, header, netlist, vdd) for code in (15, 16)}
+    offsets = measure([15, 16], "middle", folder, header, netlist, vdd)
     code, step = predicted_code(offsets[15], offsets[16])
-    for other in (code - 1, code, code + 1):
-        if 0 <= other <= TOP_CODE and other not in offsets:
-            offsets[other] = measure(other, folder, header, netlist, vdd)
+    around = [other for other in (code - 1, code, code + 1) if 0 <= other <= TOP_CODE]
+    offsets |= measure(around, "around", folder, header, netlist, vdd)
     best = chosen(offsets)
     print(f"lsb_mv = {step * 1e3:.5f}")
     print(f"trim_code = {best}")

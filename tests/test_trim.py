@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from trim import chosen, deck, predicted_code
+from trim import CYCLES, PERIOD, chosen, deck, predicted_code, schedule
 from waves import MeasureError
 
 
@@ -29,7 +31,19 @@ def test_the_nearest_code_is_chosen_in_either_order():
     assert chosen({10: -0.0003, 9: 0.0002}) == 9
 
 
-def test_deck_sets_the_code_bits():
-    text = deck(19, "h.spice", "n.spice", 1.2)
-    assert "vbit0 t0 0 1.2" in text and "vbit1 t1 0 1.2" in text and "vbit4 t4 0 1.2" in text
-    assert "vbit2 t2 0 0" in text and "vbit3 t3 0 0" in text
+def test_windows_follow_the_code_changes():
+    switches, windows, stop = schedule([4, 5, 6])
+    assert len(switches) == len(windows) == 3
+    for switch, window, following in zip(switches, windows, switches[1:] + [stop - 2 * PERIOD]):
+        assert switch < window
+        assert window + CYCLES * PERIOD == pytest.approx(following)
+
+
+def test_deck_steps_the_code_bits():
+    text = deck([15, 16], "middle", "h.spice", "n.spice", 1.2)
+    bits = {int(bit): points for bit, points in re.findall(r"vbit(\d) t\d 0 pwl\(([^)]*)\)", text)}
+    switch = schedule([15, 16])[0][1]
+    # 15 = 01111 and 16 = 10000: every bit changes at the switch
+    assert bits[0].startswith("0 1.2 ") and bits[0].endswith(" 0")
+    assert bits[4].startswith("0 0 ") and bits[4].endswith(" 1.2")
+    assert f"{switch:.6g} 1.2" in bits[3]
