@@ -58,21 +58,49 @@ bdiff vout_diff 0 v = v(xdut.outp) - v(xdut.outn)
 * gives the mixer's output is the same for every tone, so calibration takes it out.
 .tran 41.67p {6*step}
 
+.csparam step={step}
+.csparam period={period}
+.csparam cal_low={cal_low}
+.csparam cal_high={cal_high}
+.csparam tap_1={tap_1}
+.csparam tap_2={tap_2}
+.csparam tap_3={tap_3}
+
+.control
+run
+
 * filtered output over the last two clock cycles of each step
-.meas tran off_vout avg v(vout_diff) from={step-2*period} to={step}
-.meas tran cal_low_vout avg v(vout_diff) from={2*step-2*period} to={2*step}
-.meas tran cal_high_vout avg v(vout_diff) from={3*step-2*period} to={3*step}
-.meas tran tap_1_vout avg v(vout_diff) from={4*step-2*period} to={4*step}
-.meas tran tap_2_vout avg v(vout_diff) from={5*step-2*period} to={5*step}
-.meas tran tap_3_vout avg v(vout_diff) from={6*step-2*period} to={6*step}
-.meas tran cal_low_level param='cal_low'
-.meas tran cal_high_level param='cal_high'
-.meas tran tap_1_level param='tap_1'
-.meas tran tap_2_level param='tap_2'
-.meas tran tap_3_level param='tap_3'
+let window = 2 * period
+let stop_1 = step
+let stop_2 = 2 * step
+let stop_3 = 3 * step
+let stop_4 = 4 * step
+let stop_5 = 5 * step
+let stop_6 = 6 * step
+let start_1 = stop_1 - window
+let start_2 = stop_2 - window
+let start_3 = stop_3 - window
+let start_4 = stop_4 - window
+let start_5 = stop_5 - window
+let start_6 = stop_6 - window
+meas tran off_vout avg v(vout_diff) from=start_1 to=stop_1
+meas tran cal_low_vout avg v(vout_diff) from=start_2 to=stop_2
+meas tran cal_high_vout avg v(vout_diff) from=start_3 to=stop_3
+meas tran tap_1_vout avg v(vout_diff) from=start_4 to=stop_4
+meas tran tap_2_vout avg v(vout_diff) from=start_5 to=stop_5
+meas tran tap_3_vout avg v(vout_diff) from=start_6 to=stop_6
+echo "cal_low_level = $&cal_low"
+echo "cal_high_level = $&cal_high"
+echo "tap_1_level = $&tap_1"
+echo "tap_2_level = $&tap_2"
+echo "tap_3_level = $&tap_3"
 
 * RFIN's DC over the first clock cycle of each tap tone, after SEL has moved
-.meas tran rfin_dc_tap_1 avg v(xdut.xcore.rfin) from={3*step} to={3*step+period}
-.meas tran rfin_dc_tap_2 avg v(xdut.xcore.rfin) from={4*step} to={4*step+period}
-.meas tran rfin_dc_tap_3 avg v(xdut.xcore.rfin) from={5*step} to={5*step+period}
+let first_3 = stop_3 + period
+let first_4 = stop_4 + period
+let first_5 = stop_5 + period
+meas tran rfin_dc_tap_1 avg v(xdut.xcore.rfin) from=stop_3 to=first_3
+meas tran rfin_dc_tap_2 avg v(xdut.xcore.rfin) from=stop_4 to=first_4
+meas tran rfin_dc_tap_3 avg v(xdut.xcore.rfin) from=stop_5 to=first_5
+.endc
 .end

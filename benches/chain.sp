@@ -47,23 +47,34 @@ bdiff vout_diff 0 v = v(xdut.outp) - v(xdut.outn)
 .save v(dout) v(vout_diff) v(xdut.outp) v(xdut.outn) v(xdut.xmod.intp) v(xdut.xmod.intn) i(vdd)
 .tran 41.67p {count_from + (cycles + 1) * period}
 
-.meas tran vout_off avg v(vout_diff) from={ton - 4 * period} to={ton}
-.meas tran vout_on avg v(vout_diff) from={count_from} to={count_from + cycles * period}
-.meas tran supply_avg avg i(vdd) from={count_from} to={count_from + cycles * period}
-.meas tran conversion_gain param='(vout_on - vout_off) / tone'
-.meas tran supply_current_ma param='-supply_avg * 1e3'
-
-* settings of the count (benches/count.py)
-.meas tran count_from param='count_from'
-.meas tran count_period param='period'
-.meas tran count_cycles param='cycles'
-.meas tran count_fullscale param='0.2'
-.meas tran count_gain param='0.5'
+.csparam tone={tone}
+.csparam ton={ton}
+.csparam off_from={ton - 4 * period}
+.csparam count_from={count_from}
+.csparam count_to={count_from + cycles * period}
+.csparam period={period}
+.csparam cycles={cycles}
 
 .control
 run
+
+* tone off against tone on, and the supply over the counted cycles
+meas tran vout_off avg v(vout_diff) from=off_from to=ton
+meas tran vout_on avg v(vout_diff) from=count_from to=count_to
+meas tran supply_avg avg i(vdd) from=count_from to=count_to
+let conversion_gain = (vout_on - vout_off) / tone
+let supply_current_ma = -supply_avg * 1e3
+echo "conversion_gain = $&conversion_gain"
+echo "supply_current_ma = $&supply_current_ma"
+
+* waveforms and settings of the count (benches/count.py)
 set wr_singlescale
 set wr_vecnames
 wrdata count.dat v(dout) v(xdut.outp,xdut.outn) v(xdut.xmod.intp,xdut.xmod.intn)
+echo "count_from = $&count_from"
+echo "count_period = $&period"
+echo "count_cycles = $&cycles"
+echo "count_fullscale = 0.2"
+echo "count_gain = 0.5"
 .endc
 .end

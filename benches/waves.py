@@ -12,10 +12,11 @@ class MeasureError(Exception):
 
 
 def read_settings(log_text, names):
-    """The last 'name = number' of each name in a run log."""
+    """The last 'name = number' of each name in a run log. A measure's own trailer
+    (from= ... to= ..., at= ...) may follow the number."""
     found = {}
     for line in log_text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)(?:\s+\w+=.*)?\s*$", line)
         if match and match[1] in names:
             try:
                 found[match[1]] = float(match[2])

@@ -87,3 +87,13 @@ def test_script_fails_on_a_garbled_value(tmp_path):
     (tmp_path / "run.log").write_text(text)
     done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_script_reads_measure_lines_with_their_windows(tmp_path):
+    values = readings()
+    text = "".join(f"{name:<20}=  {value:.6e} from=  1.0e-06 to=  1.1e-06\n" if name.endswith("_vout") else f"{name} = {value}\n"
+                   for name, value in values.items())
+    (tmp_path / "run.log").write_text(text)
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "read_error_db = 0.0000" in done.stdout

@@ -38,13 +38,13 @@ C {lab_pin.sym} -170 200 0 0 {name=l24 lab=IB}
 C {lab_pin.sym} -130 230 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} -130 200 0 0 {name=l26 lab=VSS}
 T {The upper devices hold both lower drains at the same voltage, so PREF draws IB at every corner} -450 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MPD l=20u w=1u ng=1 m=29 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MPD l=20u w=1u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -230 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} -170 -200 0 0 {name=l28 lab=PREF}
 C {lab_pin.sym} -130 -170 0 0 {name=l29 lab=PREF}
 C {lab_pin.sym} -130 -200 0 0 {name=l30 lab=VDD}
-T {29 units, so a unit carries about 9 nA} -90 -220 0 0 0.2 0.2 {}
-T {The unit count sets the LSB: 0.5 mV at the filter output needs about 9 nA over the DC path through lpf and mixer with the tone off} -190 -100 0 0 0.2 0.2 {}
+T {36 units, so a unit carries about 7 nA} -90 -220 0 0 0.2 0.2 {}
+T {The unit count sets the LSB: 0.5 mV at the filter output needs about 7 nA over the DC path through lpf and mixer with the tone off} -190 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=MPR l=20u w=1u ng=1 m=31 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -230 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 130 -200 0 0 {name=l32 lab=PREF}
