@@ -12,15 +12,19 @@ from waves import MeasureError, read_settings  # noqa: E402
 TONES = ("cal_low", "cal_high", "tap_1", "tap_2", "tap_3")
 
 
+def conversion_gain(values):
+    """Filtered output per volt of tone at the low calibration level, tone off subtracted."""
+    return (values["cal_low_vout"] - values["off_vout"]) / values["cal_low_level"]
+
+
 def evaluate(values):
     """Conversion gain at the low calibration level, the gain and offset, and the worst tap tone error."""
     level = lambda tone: values[f"{tone}_level"]
     vout = lambda tone: values[f"{tone}_vout"]
-    conversion_gain = (vout("cal_low") - values["off_vout"]) / level("cal_low")
     gain, offset = solve(vout("cal_low"), vout("cal_high"), (level("cal_low"), level("cal_high")))
     taps = TONES[2:]
     errors, worst = worst_error_db([vout(tone) for tone in taps], [level(tone) for tone in taps], gain, offset)
-    return conversion_gain, gain, offset, dict(zip(taps, errors)), worst
+    return conversion_gain(values), gain, offset, dict(zip(taps, errors)), worst
 
 
 def main():
@@ -29,8 +33,16 @@ def main():
         raise MeasureError(f"{log} is missing")
     names = ["off_vout"] + [f"{tone}_{part}" for tone in TONES for part in ("level", "vout")]
     values = read_settings(log.read_text(errors="replace"), names)
-    conversion_gain, gain, offset, errors, worst = evaluate(values)
-    print(f"conversion_gain = {conversion_gain:.6f}")
+    print(f"conversion_gain = {conversion_gain(values):.6f}")
+    try:
+        _, gain, offset, errors, worst = evaluate(values)
+    except CalibrationError as error:
+        # The run itself is sound, so its conversion gain stands; read_error is left without a
+        # figure, which fails its row.
+        print(f"calibrate: {error}")
+        print("calibration_solved = 0")
+        return
+    print("calibration_solved = 1")
     print(f"calibrated_gain = {gain:.6f}")
     print(f"calibrated_offset_mv = {offset * 1e3:.4f}")
     for tone, error in errors.items():
@@ -41,5 +53,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, CalibrationError) as error:
+    except MeasureError as error:
         sys.exit(f"calibrate: {error}")

@@ -5,25 +5,27 @@ Emetrim two-point calibration through the test port, then three tones read at th
 .option method=gear
 .param period=62.5n
 .param step=0.5u
+.param lead=0.5u
 .param cal_low=0.1
 .param cal_high=0.186
 .param tap_1=0.05
 .param tap_2=0.12
 .param tap_3=0.25
 
-* supply, bias and reference
-vdd vdd 0 {vdd}
-ibias vdd ibias dc 20u
-vrefp vrefp 0 0.3
-vrefn vrefn 0 0.1
+* supply, bias current and reference ramp up together, and the first step is longer by the
+* lead-in; started from an operating point instead, the modulator's loop stuck at slow
+vdd vdd 0 pwl(0 0 200n {vdd})
+ibias vdd ibias pwl(0 0 200n 20u)
+vrefp vrefp 0 pwl(0 0 200n 0.3)
+vrefn vrefn 0 pwl(0 0 200n 0.1)
 
 * 16 MHz clock with 100 ps edges
-vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p {period/2-100p} {period})
+vclock clock_source 0 pulse(0 {vdd} 250n 100p 100p {period/2-100p} {period})
 rclock clock_source clk 100
 
 * test port selected until the tap tones, then the tap; trim at mid-scale
 ren vdd en 1k
-vselect select 0 pwl(0 {vdd} {3*step-4n} {vdd} {3*step-3n} 0)
+vselect select 0 pwl(0 {vdd} {lead+3*step-4n} {vdd} {lead+3*step-3n} 0)
 rsel select sel 1k
 rbit0 t0 0 1k
 rbit1 t1 0 1k
@@ -32,8 +34,8 @@ rbit3 t3 0 1k
 rbit4 vdd t4 1k
 
 * tones: off, then 100 and 186 mV at the test port, then 50, 120 and 250 mV at the tap
-vtest_level test_level 0 pwl(0 0 {step} 0 {step+2n} {cal_low} {2*step} {cal_low} {2*step+2n} {cal_high} {3*step} {cal_high} {3*step+2n} 0)
-vtap_level tap_level 0 pwl(0 0 {3*step} 0 {3*step+2n} {tap_1} {4*step} {tap_1} {4*step+2n} {tap_2} {5*step} {tap_2} {5*step+2n} {tap_3})
+vtest_level test_level 0 pwl(0 0 {lead+step} 0 {lead+step+2n} {cal_low} {lead+2*step} {cal_low} {lead+2*step+2n} {cal_high} {lead+3*step} {cal_high} {lead+3*step+2n} 0)
+vtap_level tap_level 0 pwl(0 0 {lead+3*step} 0 {lead+3*step+2n} {tap_1} {lead+4*step} {tap_1} {lead+4*step+2n} {tap_2} {lead+5*step} {tap_2} {lead+5*step+2n} {tap_3})
 btest test_source 0 v = v(test_level) * sin(2 * pi * 2.4e9 * time)
 btap tap_source 0 v = v(tap_level) * sin(2 * pi * 2.4e9 * time)
 rtest test_source test 50
@@ -42,23 +44,16 @@ rtap tap_source tap 50
 xdut tap test sel en t0 t1 t2 t3 t4 clk dout ibias vrefp vrefn vdd 0 emetrim
 xload dout_load dout vdd 0 sg13g2_inv_1
 
-* The summing, integrator and CMFB nodes are reached only through capacitors, so they
-* are held near their working values for the operating point, and the phase latch starts
-* in phi2; without these the operating point fails at the slow corner.
-.ic v(xdut.xmod.sump)=0.2 v(xdut.xmod.sumn)=0.2 v(xdut.xmod.intp)={vdd/2} v(xdut.xmod.intn)={vdd/2} v(xdut.xmod.cmfb)={vdd-0.5}
-.nodeset v(clk)=0 v(xdut.xmod.xclk.q1)=0 v(xdut.xmod.xclk.q2)={vdd} v(xdut.xmod.p1)=0 v(xdut.xmod.p1e)=0 v(xdut.xmod.p1b)={vdd}
-.nodeset v(xdut.xmod.p2)={vdd} v(xdut.xmod.p2e)={vdd} v(xdut.xmod.p2b)=0 v(xdut.xmod.xclk.fb1)=0 v(xdut.xmod.xclk.fb2)={vdd}
-.nodeset v(xdut.xmod.xclk.f1a)={vdd} v(xdut.xmod.xclk.f2a)=0
-
 * filtered output as one vector, for the measures
 bdiff vout_diff 0 v = v(xdut.outp) - v(xdut.outn)
 
 .save v(vout_diff) v(xdut.xcore.rfin)
 * Steps are held to a tenth of the RF period, as in the chain bench; the shift that this
 * gives the mixer's output is the same for every tone, so calibration takes it out.
-.tran 41.67p {6*step}
+.tran 41.67p {lead+6*step}
 
 .csparam step={step}
+.csparam lead={lead}
 .csparam period={period}
 .csparam cal_low={cal_low}
 .csparam cal_high={cal_high}
@@ -71,12 +66,12 @@ run
 
 * filtered output over the last two clock cycles of each step
 let window = 2 * period
-let stop_1 = step
-let stop_2 = 2 * step
-let stop_3 = 3 * step
-let stop_4 = 4 * step
-let stop_5 = 5 * step
-let stop_6 = 6 * step
+let stop_1 = lead + 1 * step
+let stop_2 = lead + 2 * step
+let stop_3 = lead + 3 * step
+let stop_4 = lead + 4 * step
+let stop_5 = lead + 5 * step
+let stop_6 = lead + 6 * step
 let start_1 = stop_1 - window
 let start_2 = stop_2 - window
 let start_3 = stop_3 - window

@@ -18,7 +18,7 @@ from waves import MeasureError, read_columns  # noqa: E402
 
 PERIOD = 62.5e-9
 FULLSCALE = 0.2
-CLOCK_DELAY = 20e-9
+CLOCK_DELAY = 250e-9
 FIRST_SETTLE = 26
 SETTLE = 10
 CYCLES = 8
@@ -34,12 +34,14 @@ DECK = """* trim search, codes {codes}
 .include {root}/spice/det_core.spice
 .include {root}/spice/modulator.spice
 .include {root}/spice/emetrim.spice
-.option method=gear
+.option method=gear itl4=100
 
-vdd vdd 0 {{vdd}}
-ibias vdd ibias dc 20u
-vrefp vrefp 0 0.3
-vrefn vrefn 0 0.1
+* supply, bias current and reference ramp up together; from an operating point the
+* modulator's loop stuck at slow
+vdd vdd 0 pwl(0 0 200n {{vdd}})
+ibias vdd ibias pwl(0 0 200n 20u)
+vrefp vrefp 0 pwl(0 0 200n 0.3)
+vrefn vrefn 0 pwl(0 0 200n 0.1)
 vclock clock_source 0 pulse(0 {{vdd}} {delay} 100p 100p {half} {period})
 rclock clock_source clk 100
 rtap tap 0 50
@@ -50,16 +52,8 @@ rsel vdd sel 1k
 xdut tap test sel en t0 t1 t2 t3 t4 clk dout ibias vrefp vrefn vdd 0 emetrim
 xload dout_load dout vdd 0 sg13g2_inv_1
 
-* The summing, integrator and CMFB nodes are reached only through capacitors, so they
-* are held near their working values for the operating point, and the phase latch starts
-* in phi2; without these the operating point fails at the slow corner.
-.ic v(xdut.xmod.sump)=0.2 v(xdut.xmod.sumn)=0.2 v(xdut.xmod.intp)={{vdd/2}} v(xdut.xmod.intn)={{vdd/2}} v(xdut.xmod.cmfb)={{vdd-0.5}}
-.nodeset v(clk)=0 v(xdut.xmod.xclk.q1)=0 v(xdut.xmod.xclk.q2)={{vdd}} v(xdut.xmod.p1)=0 v(xdut.xmod.p1e)=0 v(xdut.xmod.p1b)={{vdd}}
-.nodeset v(xdut.xmod.p2)={{vdd}} v(xdut.xmod.p2e)={{vdd}} v(xdut.xmod.p2b)=0 v(xdut.xmod.xclk.fb1)=0 v(xdut.xmod.xclk.fb2)={{vdd}}
-.nodeset v(xdut.xmod.xclk.f1a)={{vdd}} v(xdut.xmod.xclk.f2a)=0
-
 .save v(dout) v(xdut.xmod.intp) v(xdut.xmod.intn)
-.tran 2n {stop}
+.tran 0.5n {stop}
 .control
 run
 set wr_singlescale

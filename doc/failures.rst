@@ -65,3 +65,111 @@ Lag network out of range
 Delay measured on different edges
    The limiter bench first took delays from edge crossings, which counted different edges at different
    corners. It now compares fundamentals over four whole periods with an exact 1/80-period step.
+
+Second limiter attempt
+   Wide, low-density tail units (about 1 pF on each tail node) with cross-coupled pairs in every stage
+   made the first stage drive one side only, and stage 3 latched at slow and -40 C: the 50 mV output came
+   out larger than the 250 mV one, with 47 ps of AM-PM. The tails went back to 4/0.5 um units and the
+   cross pairs became weak ones, and every trial now checks the symmetry of o3p/o3n and the LO swing.
+
+Short tail mirrors
+   L = 0.13 um tail units lost current at low tail voltage, which cut gain and limiting. They stay at
+   L = 0.5 um.
+
+LO stuck between the rails
+   A 0.4/0.6 or 1/2 um self-biased first inverter in the LO driver left the LO between 0.37 and 0.71 V at
+   slow and -40 C, with 17 to 24 ps of AM-PM. One 2/4 um inverter a side fixed it.
+
+Diode clamps across the third stage
+   Clamps with a larger load gave 0.07 dB of limiting loss at slow and -40 C, but at fast and 125 C they
+   pushed stage 3 into triode (5 dB loss, 20 ps AM-PM). They were dropped.
+
+Power-down header
+   A PMOS header lowered the LO high level at slow and -40 C from 0.94 to 0.89 V. An NMOS footer, turned
+   off by a sleep detector when IB is absent, keeps 0.937 V and takes the limiter to 0.26 uA at tt.
+
+Phase networks
+   RF+ picks up about 12 degrees more lag at fast than at slow, so a lag section does not compensate the
+   LO delay and a lead section widens the spread. With k = 0.55 the conversion gain at slow fell to 0.280.
+   A plain 0.5k/1.2k divider (k = 0.65) replaced them.
+
+Small-signal gain as the target
+   A search on gain reached 26.9 dB at fast and 125 C, but the limiting loss stayed at 3.9 dB, because the
+   third stage needs about 0.28 V at its input to switch fully. Limiting, not gain, is now what each trial
+   is judged by.
+
+Modulator
+---------
+
+OTA gain
+   Plain folding sinks gave 49 to 54 dB, because their output conductance stays at 20 to 35 uS with
+   0.25 V across them even at L = 4 to 12 um. Cascoded sinks biased from IB through rppd gave 57 to 67 dB.
+
+Cascode bias drift
+   Cascode bias from fixed diodes or triode MOS let the folding node move from 0.21 to 0.41 V across
+   corners. Resistor-referenced stacks hold it at 0.30 to 0.36 V.
+
+Comparator stuck half-way
+   A 1 um input pair with a 1 um pMOS latch hung with both outputs near 0.6 V at 0.6 V input common mode,
+   which gave a metastable decision and a threshold near +90 mV. A 2 um pair, a 0.5 um pMOS latch and a
+   4 um tail fixed it.
+
+Latch hysteresis
+   A NAND SR latch loaded the StrongARM outputs differently after each decision. NOR latching behind
+   inverter buffers fixed it.
+
+Non-overlap delay
+   dlygate4sd3 gives only 0.34 ns a gate at fast, and an rppd RC delay stalled the solver on switching
+   edges. An inverter into 0.25 pF MIM now sets the delay.
+
+Operating point at slow
+   The operating point failed at slow because the switched-capacitor nodes float and the phase latch has
+   two states. Every bench that starts the modulator from an operating point now sets the summing,
+   integrator and CMFB nodes with .ic and starts the latch in phi2 with nodesets.
+
+Solver aborts
+   Some modulator bench runs stopped with 'timestep too small' at a P1 rising edge, reported at the IB
+   node, which an ideal current source fed directly. OTA decoupling, small wire loads in the comparator and
+   gmin = 1e-10 cured some; feeding IB through the bias block, as in the macro, cured the run that
+   failed first (slow, -0.16 V).
+
+Loop-gain bench
+   1e6 H loop breakers resonated near 250 Hz and gave a false CM crossing; 1e12 H fixed it. The unwrapped
+   phase read -280 degrees, so the bench uses the wrapped phase.
+
+Whole circuit
+-------------
+
+Chain bench too slow
+   The first chain bench held 20 ps steps for 4.4 us and did not finish in 30 minutes, at about 12 ms a
+   time point for 270 transistors. The tone-off and settling phases were shortened and the step raised to a
+   tenth of the RF period (41.67 ps), which reads the mixer's output about 4.5 % low against 10 ps steps.
+   That shift is a gain, which the count and the calibration take out.
+
+Differential measures
+   A .meas of v(a,b), or of par('...'), found no vector once .save limited the saved nodes. The filtered
+   output is now one B-source node in the bench, saved and measured directly.
+
+Measures on parameters
+   .meas ... param= lines that only copied a parameter printed 'failed' in ngspice's first pass, and
+   signoff voided the run. The benches now pass parameters to the control block with .csparam and measure
+   there.
+
+Trim search settling
+   With the tone off the LO drivers sit near their trip point, and the run from the operating point
+   drifts for about 25 clock cycles before the modulator's effective input settles to 0.01 mV. A code change
+   settles with the filter and the RFIN return (about 110 ns). The search now waits 26 cycles in each run
+   and 10 after each code change, and counts 8 cycles.
+
+Modulator stuck after an operating-point start
+   At slow, the calibration and trim benches started the macro from its operating point, with the
+   modulator's floating nodes set by .ic. The loop then stuck with DOUT high and the integrator outputs at
+   0.45 and 0.30 V, and the sampling network pumped the filter to about 140 mV, so every trim sample read an
+   input beyond full scale and the calibration's reading fell as the tone rose. The chain bench, which ramps
+   the supply from zero, ran normally at slow. Both benches now ramp the supply, bias current and reference
+   in 200 ns and start the clock at 250 ns.
+
+Trim search stopped by the solver
+   With 2 ns steps, the trim search at slow stopped with 'timestep too small' 3.4 ns after a clock edge,
+   where the comparator decides and the sampling switches close. More Newton iterations a point
+   (itl4 = 100, which the deck keeps) did not help alone; steps of at most 0.5 ns let the same run finish.

@@ -97,3 +97,14 @@ def test_script_reads_measure_lines_with_their_windows(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "read_error_db = 0.0000" in done.stdout
+
+
+def test_script_keeps_the_conversion_gain_when_the_calibration_has_no_solution(tmp_path):
+    values = readings()
+    values["cal_high_vout"] = values["cal_low_vout"] - 0.01
+    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "conversion_gain = 0.400000" in done.stdout
+    assert "calibration_solved = 0" in done.stdout
+    assert "read_error_db" not in done.stdout
