@@ -5,7 +5,7 @@ Emetrim two-point calibration through the test port, then three tones read at th
 .option method=gear
 .param period=62.5n
 .param step=0.5u
-.param lead=0.5u
+.param warmup=0.5u
 .param cal_low=0.1
 .param cal_high=0.186
 .param tap_1=0.05
@@ -13,7 +13,7 @@ Emetrim two-point calibration through the test port, then three tones read at th
 .param tap_3=0.25
 
 * supply, bias current and reference ramp up together, and the first step is longer by the
-* lead-in; started from an operating point instead, the modulator's loop stuck at slow
+* warm-up; started from an operating point instead, the modulator's loop stuck at slow
 vdd vdd 0 pwl(0 0 200n {vdd})
 ibias vdd ibias pwl(0 0 200n 20u)
 vrefp vrefp 0 pwl(0 0 200n 0.3)
@@ -25,7 +25,7 @@ rclock clock_source clk 100
 
 * test port selected until the tap tones, then the tap; trim at mid-scale
 ren vdd en 1k
-vselect select 0 pwl(0 {vdd} {lead+3*step-4n} {vdd} {lead+3*step-3n} 0)
+vselect select 0 pwl(0 {vdd} {warmup+3*step-4n} {vdd} {warmup+3*step-3n} 0)
 rsel select sel 1k
 rbit0 t0 0 1k
 rbit1 t1 0 1k
@@ -34,8 +34,8 @@ rbit3 t3 0 1k
 rbit4 vdd t4 1k
 
 * tones: off, then 100 and 186 mV at the test port, then 50, 120 and 250 mV at the tap
-vtest_level test_level 0 pwl(0 0 {lead+step} 0 {lead+step+2n} {cal_low} {lead+2*step} {cal_low} {lead+2*step+2n} {cal_high} {lead+3*step} {cal_high} {lead+3*step+2n} 0)
-vtap_level tap_level 0 pwl(0 0 {lead+3*step} 0 {lead+3*step+2n} {tap_1} {lead+4*step} {tap_1} {lead+4*step+2n} {tap_2} {lead+5*step} {tap_2} {lead+5*step+2n} {tap_3})
+vtest_level test_level 0 pwl(0 0 {warmup+step} 0 {warmup+step+2n} {cal_low} {warmup+2*step} {cal_low} {warmup+2*step+2n} {cal_high} {warmup+3*step} {cal_high} {warmup+3*step+2n} 0)
+vtap_level tap_level 0 pwl(0 0 {warmup+3*step} 0 {warmup+3*step+2n} {tap_1} {warmup+4*step} {tap_1} {warmup+4*step+2n} {tap_2} {warmup+5*step} {tap_2} {warmup+5*step+2n} {tap_3})
 btest test_source 0 v = v(test_level) * sin(2 * pi * 2.4e9 * time)
 btap tap_source 0 v = v(tap_level) * sin(2 * pi * 2.4e9 * time)
 rtest test_source test 50
@@ -50,10 +50,10 @@ bdiff vout_diff 0 v = v(xdut.outp) - v(xdut.outn)
 .save v(vout_diff) v(xdut.xcore.rfin)
 * Steps are held to a tenth of the RF period, as in the chain bench; the shift that this
 * gives the mixer's output is the same for every tone, so calibration takes it out.
-.tran 41.67p {lead+6*step}
+.tran 41.67p {warmup+6*step}
 
 .csparam step={step}
-.csparam lead={lead}
+.csparam warmup={warmup}
 .csparam period={period}
 .csparam cal_low={cal_low}
 .csparam cal_high={cal_high}
@@ -66,12 +66,12 @@ run
 
 * filtered output over the last two clock cycles of each step
 let window = 2 * period
-let stop_1 = lead + 1 * step
-let stop_2 = lead + 2 * step
-let stop_3 = lead + 3 * step
-let stop_4 = lead + 4 * step
-let stop_5 = lead + 5 * step
-let stop_6 = lead + 6 * step
+let stop_1 = warmup + 1 * step
+let stop_2 = warmup + 2 * step
+let stop_3 = warmup + 3 * step
+let stop_4 = warmup + 4 * step
+let stop_5 = warmup + 5 * step
+let stop_6 = warmup + 6 * step
 let start_1 = stop_1 - window
 let start_2 = stop_2 - window
 let start_3 = stop_3 - window

@@ -59,7 +59,7 @@ LO short of the rail
 
 Lag network out of range
    Two RC lag sections with the slower drivers left phi between -45 and +58 degrees across corners. A
-   single lead section with the faster driver, and the LO polarity that needs 40 degrees of lead rather
+   single phase-advance section with the faster driver, and the LO polarity that needs 40 degrees of advance rather
    than 140 of lag, gave -23 to +36 degrees.
 
 Delay measured on different edges
@@ -90,7 +90,7 @@ Power-down header
 
 Phase networks
    RF+ picks up about 12 degrees more lag at fast than at slow, so a lag section does not compensate the
-   LO delay and a lead section widens the spread. With k = 0.55 the conversion gain at slow fell to 0.280.
+   LO delay and a phase-advance section widens the spread. With k = 0.55 the conversion gain at slow fell to 0.280.
    A plain 0.5k/1.2k divider (k = 0.65) replaced them.
 
 Small-signal gain as the target

@@ -9,7 +9,7 @@ and temperature, so the part calibrates itself with two tones of known level (10
 through a test arm that is identical to the tap arm.
 
 ```
-TAP  --[arm A]--+                        +--> RC network --> mixer RF+   (RF- at AC ground, 0.20 V)
+TAP  --[arm A]--+                        +--> divider --> mixer RF+   (RF- at AC ground, 0.20 V)
                 +-- RFIN (DC 0.20 V) ----+
 TEST --[arm B]--+   rf_switch, SEL       +--> limiter: 3 CML stages + CMOS LO drivers --> mixer LO+/LO-
                                                                                             |
@@ -23,29 +23,31 @@ TEST --[arm B]--+   rf_switch, SEL       +--> limiter: 3 CML stages + CMOS LO dr
 All figures below are from the schematic (transistors, estimated wire loads, no layout yet), run by `signoff`
 on this repository with the kit's corner models: tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and
 fast (ff, 1.32 V, 125 C, passives bcs). Rows that name both temperatures ran at -40 and 125 C at every corner.
-The run that made each figure is named in the last column; `run` is the whole `signoff run
-signoff/emetrim.toml` that CI makes, and `sim` a single bench run by `signoff sim`.
+The last column names the bench. The figures come from the first whole `signoff run signoff/emetrim.toml`
+and, for the calibration and trim benches, from `signoff sim` runs of them at every corner after their last
+change. CI (`make check`) repeats every one of them, and its verdict is SIGNOFF OPEN: every miss is on the
+pending list.
 
-| Row | Specification | tt | slow | fast | Status | Run |
+| Row | Specification | tt | slow | fast | Status | Bench |
 |---|---|---|---|---|---|---|
-| chain_range: count error at 250 mV, whole circuit | at most 2 counts (tt) | 0.001 | | | met | run, chain |
-| supply_current, whole circuit, 120 mV tone | at most 2.6 mA (tt) | 1.91 mA | | | met | run, chain |
-| chain_gain, whole circuit, 120 mV | 0.15 to 0.6 V/V | 0.414 | 0.238 | 0.350 | met | run, chain |
-| chain_count, whole circuit, 120 mV | at most 2 counts | 0.002 | 0.106 | 0.007 | met | run, chain |
-| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.416 | -0.44 | 0.354 | pending: slow | run, calibration |
-| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.54 | none | 0.17 | pending | run, calibration |
-| residual_offset after trim, 10 samples | at most 1 LSB | 9.5 (3 of 10) | 9.9 (6 of 10) | none | pending | sim, trim |
-| limiter_full, -40 / 125 C | at most 0.2 dB | 1.04 / 3.41 | 1.20 / 3.57 | 0.99 / 3.96 | pending | run, limiter |
-| modulator_count, 4 inputs | at most 2 counts | 0.02 (2 of 4) | 4.0 (2 of 4) | 0.05 (1 of 4) | pending | run, modulator |
-| ota_phase_margin, -40 / 125 C | at least 55 deg | 67.3 / 59.9 | 68.8 / 62.1 | 62.5 / 56.9 | met | run, integrator_loop |
-| cm_phase_margin, -40 / 125 C | at least 45 deg | 79.1 / 82.3 | 86.4 / 83.5 | 80.4 / 81.9 | met | run, integrator_loop |
-| tap_load (stretch) | at most 150 fF | 151.3 | 152.4 | 150.3 | missed, gates nothing | run, tap_load |
+| chain_range: count error at 250 mV, whole circuit | at most 2 counts (tt) | 0.001 | | | met | chain |
+| supply_current, whole circuit, 120 mV tone | at most 2.6 mA (tt) | 1.91 mA | | | met | chain |
+| chain_gain, whole circuit, 120 mV | 0.15 to 0.6 V/V | 0.414 | 0.238 | 0.350 | met | chain |
+| chain_count, whole circuit, 120 mV | at most 2 counts | 0.002 | 0.106 | 0.007 | met | chain |
+| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.425 | 0.501 | 0.349 | met | calibration |
+| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.77 | 7.39 | 0.22 | pending | calibration |
+| residual_offset after trim, 10 samples | at most 1 LSB | 9.5 (4 of 10) | 9.9 (6 of 10) | 18.5 (3 of 10) | pending | trim |
+| limiter_full, -40 / 125 C | at most 0.2 dB | 1.04 / 3.41 | 1.20 / 3.57 | 0.99 / 3.96 | pending | limiter |
+| modulator_count, 4 inputs | at most 2 counts | 0.02 (2 of 4) | 4.0 (2 of 4) | 0.05 (1 of 4) | pending | modulator |
+| ota_phase_margin, -40 / 125 C | at least 55 deg | 67.3 / 59.9 | 68.8 / 62.1 | 62.5 / 56.9 | met | integrator_loop |
+| cm_phase_margin, -40 / 125 C | at least 45 deg | 79.1 / 82.3 | 86.4 / 83.5 | 80.4 / 81.9 | met | integrator_loop |
+| tap_load (stretch) | at most 150 fF | 151.3 | 152.4 | 150.3 | missed, gates nothing | tap_load |
 | model_read_error, model_agreement, drift | | | | | not built | |
 | decimator rows | | | | | not built | |
 
-A count that names "k of n" is the worst of the runs that finished; the others stopped in ngspice or, at slow,
-met a modulator loop that sticks when it starts from the operating point. "none" means that no run at that
-corner gave the figure. Every figure is from the schematic; nothing is laid out yet.
+A figure that names "k of n" is the worst of the runs that finished; the others stopped in ngspice, or the trim
+search stopped on a falling step (see the design review, DR-6). Every figure is from the schematic; nothing is
+laid out yet.
 
 Rows not yet met, and every part of the specification not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.rst`) has the per-corner figures, the design
