@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Mixer: resistive divider into RF+, RF- bypassed at 0.2 V, four-switch ring} -400 -460 0 0 0.3 0.3 {}
-T {LON drives the RF+ to IFP switch. The LO leads RF+ at the fast corner and lags it at the slow one. A lead section would widen that spread and a lag section would move its centre, so the divider carries no capacitor.} -400 -420 0 0 0.2 0.2 {}
+T {LON drives the RF+ to IFP switch. The LO is ahead of RF+ at the fast corner and behind it at the slow one. A phase-advance section would widen that spread and a lag section would move its centre, so the divider carries no capacitor.} -400 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=RF}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=LOP}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=LON}
