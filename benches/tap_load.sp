@@ -55,6 +55,12 @@ alter vtap acmag=0
 alter vtest acmag=1
 ac lin 1 10e6 10e6
 let ron_b = real((v(xcore.xsw.arm_b) - v(xcore.rfin)) / ((v(test_source) - v(test)) / 50))
+set ron_b = $&ron_b
+
+* tap arm against test arm, each selected and driven from its own 50 ohm source
+ac lin 1 2.4e9 2.4e9
+let rfin_test = mag(v(xcore.rfin))
+let arm_gain = 20 * log10($rfin_on / rfin_test)
 
 * isolation against the selected path from the same source
 let isolation = 20 * log10($rfin_on / $rfin_off)
@@ -70,7 +76,8 @@ echo "capacitance_test_sel_ff = $c_test_sel"
 echo "capacitance_ff = $&c_max"
 echo "isolation_db = $&isolation"
 echo "ron_ohm = $ron_a"
-echo "ron_test_ohm = $&ron_b"
+echo "ron_test_ohm = $ron_b"
+echo "arm_gain_ratio_db = $&arm_gain"
 .endc
 
 .end

@@ -1,14 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
+import numpy as np
 import pytest
 
-from calibrate import evaluate
+from calibrate import PERIOD, WINDOW_START, deck, evaluate, integrating_cap_size, read_tone, report
 from calibration import CalibrationError, amplitude, error_db, solve, worst_error_db
-
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "calibrate.py"
+from synthetic import modulate
+from waves import MeasureError
 LEVELS = {"cal_low": 0.1, "cal_high": 0.186, "tap_1": 0.05, "tap_2": 0.12, "tap_3": 0.25}
 
 
@@ -63,48 +59,93 @@ def test_a_falling_reading_has_no_gain():
         error_db(amplitude(-0.01, 0.4, 0.0), 0.05)
 
 
-def test_script_prints_the_figures(tmp_path):
-    values = readings(offset=-0.002)
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert "conversion_gain = 0.400000" in done.stdout
-    assert "read_error_db = 0.0000" in done.stdout
+def test_report_prints_the_figures(capsys):
+    report(readings(offset=-0.002))
+    out = capsys.readouterr().out
+    assert "conversion_gain = 0.400000" in out
+    assert "read_error_db = 0.0000" in out
 
 
-def test_script_fails_on_a_missing_tone(tmp_path):
+def test_report_fails_on_a_missing_tone():
     values = readings()
     del values["tap_2_vout"]
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "read_error_db" not in done.stdout
+    with pytest.raises(KeyError):
+        report(values)
 
 
-def test_script_fails_on_a_garbled_value(tmp_path):
-    values = readings()
-    text = "".join(f"{name} = {value}\n" for name, value in values.items()).replace("tap_1_vout = ", "tap_1_vout = x")
-    (tmp_path / "run.log").write_text(text)
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
-    assert done.returncode != 0
-
-
-def test_script_reads_measure_lines_with_their_windows(tmp_path):
-    values = readings()
-    text = "".join(f"{name:<20}=  {value:.6e} from=  1.0e-06 to=  1.1e-06\n" if name.endswith("_vout") else f"{name} = {value}\n"
-                   for name, value in values.items())
-    (tmp_path / "run.log").write_text(text)
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert "read_error_db = 0.0000" in done.stdout
-
-
-def test_script_keeps_the_conversion_gain_when_the_calibration_has_no_solution(tmp_path):
+def test_report_keeps_the_conversion_gain_when_the_calibration_has_no_solution(capsys):
     values = readings()
     values["cal_high_vout"] = values["cal_low_vout"] - 0.01
-    (tmp_path / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
-    done = subprocess.run([sys.executable, str(SCRIPT)], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert "conversion_gain = 0.400000" in done.stdout
-    assert "calibration_solved = 0" in done.stdout
-    assert "read_error_db" not in done.stdout
+    report(values)
+    out = capsys.readouterr().out
+    assert "conversion_gain = 0.400000" in out
+    assert "calibration_solved = 0" in out
+    assert "read_error_db" not in out
+
+
+NETLIST = """.subckt sc_integrator INP INN VREFP VREFN P1 P1E P2E P2P P2N SUMP SUMN OUTP OUTN VSS
+XCSP RP LP cap_cmim w=13u l=13u m=1
+XCIP OUTP SUMP cap_cmim w=18.3u l=18.3u m=1
+.ends
+"""
+
+
+def test_integrating_cap_is_read_from_the_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    assert integrating_cap_size(tmp_path / "cells.spice") == ("18.3u", "18.3u")
+    (tmp_path / "other.spice").write_text(NETLIST.replace("XCIP", "XCX"))
+    with pytest.raises(MeasureError):
+        integrating_cap_size(tmp_path / "other.spice")
+
+
+def test_each_deck_drives_its_own_port():
+    cal = deck("cal_high", "h.spice", "n.spice", 1.2, ("18.3u", "18.3u"))
+    assert "rsource tone_source test 50" in cal and "ridle tap 0 50" in cal and "rsel vdd sel 1k" in cal
+    assert "{vdd} 0.186)" not in cal and "0.186)" in cal
+    tap = deck("tap_1", "h.spice", "n.spice", 1.2, ("18.3u", "18.3u"))
+    assert "rsource tone_source tap 50" in tap and "ridle test 0 50" in tap and "rsel 0 sel 1k" in tap
+    assert ".tran 4.167e-11" in tap
+    assert ".tran 2.5e-10" in deck("off", "h.spice", "n.spice", 1.2, ("18.3u", "18.3u"))
+
+
+def write_tone(folder, name, vin, term_parts=(7.8e3, 0.5e-12), garble=False):
+    """A tone's log and waveform file as its run leaves them: a first-order loop from the window's
+    start on, and a filter output that dips by the charge term in each cycle."""
+    cycles = 40
+    time, _, _, integrator, _ = modulate(vin, cycles, period=PERIOD)
+    begin = WINDOW_START - PERIOD
+    time = time + begin
+    steps = np.diff(np.interp(begin + PERIOD * np.arange(cycles + 1), time, integrator))
+    index = np.minimum(((time - begin) / PERIOD).astype(int), cycles - 1)
+    phase = 2 * np.pi * ((time - begin) / PERIOD % 1.0)
+    term = term_parts[0] * term_parts[1] / PERIOD
+    vout = vin - term * steps[index] * (1 - np.cos(phase))
+    rfin = np.full_like(time, 0.2)
+    columns = [time, vout, integrator, rfin, rfin + 0.001, rfin - 0.001]
+    lines = ["time v(xdut.outp,xdut.outn) v(xdut.xmod.intp,xdut.xmod.intn) v(rfin) v(ifp) v(ifn)"]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    if garble:
+        lines[5] = lines[5].replace("e", "x", 1)
+    (folder / f"{name}.dat").write_text("\n".join(lines) + "\n")
+    (folder / f"{name}.log").write_text(f"filter_resistance = {term_parts[0]}\nintegrating_cap = {term_parts[1]}\n")
+
+
+def test_a_tone_reads_its_known_input(tmp_path):
+    write_tone(tmp_path, "tap_1", 0.0153)
+    tone = read_tone(tmp_path, "tap_1")
+    assert tone["vout"] == pytest.approx(0.0153, abs=1e-9)
+    assert tone["shift"] < 1e-9
+    assert tone["term"] == pytest.approx(0.0624)
+    assert tone["ifcm"][0] == pytest.approx(0.2)
+
+
+def test_a_tone_with_a_missing_or_garbled_input_fails(tmp_path):
+    write_tone(tmp_path, "tap_2", 0.03, garble=True)
+    with pytest.raises(MeasureError):
+        read_tone(tmp_path, "tap_2")
+    write_tone(tmp_path, "tap_3", 0.03)
+    (tmp_path / "tap_3.log").write_text("filter_resistance = 7800\n")
+    with pytest.raises(MeasureError):
+        read_tone(tmp_path, "tap_3")
+    with pytest.raises(MeasureError):
+        read_tone(tmp_path, "cal_low")

@@ -14,11 +14,11 @@ C {opin.sym} -400 -140 0 0 {name=p5 lab=IFN}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=VREFP}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=VREFN}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDP w=0.5u l=77u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDP w=0.5u l=19.2u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VREFP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=rfm}
-T {40k each, mean of VREFP and VREFN} 20 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RDN w=0.5u l=77u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+T {10k each, mean of VREFP and VREFN; 5k Thevenin so RF- and the IF common mode settle within 0.6 us} 20 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 260 0 0 0 {name=RDN w=0.5u l=19.2u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=rfm}
 C {lab_pin.sym} 260 30 0 0 {name=l4 lab=VREFN}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CM model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}

@@ -76,17 +76,17 @@ C {sg13g2_pr/cap_cpara.sym} 1500 -350 0 0 {name=CW2 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1500 -380 0 0 {name=l44 lab=VMID}
 C {lab_pin.sym} 1500 -320 0 0 {name=l45 lab=VSS}
 T {RF DC of 0.20 V} 1300 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1400 -50 0 0 {name=RD1 w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -50 0 0 {name=RD1 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -80 0 0 {name=l46 lab=VREFP}
 C {lab_pin.sym} 1400 -20 0 0 {name=l47 lab=VMID}
-T {50k each} 1430 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 50 0 0 {name=RD2 w=0.5e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {10k each, 10 uA from the reference} 1430 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 50 0 0 {name=RD2 w=0.5e-6 l=19.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 20 0 0 {name=l48 lab=VMID}
 C {lab_pin.sym} 1400 80 0 0 {name=l49 lab=VREFN}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RD3 w=0.5e-6 l=39e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=RD3 w=0.5e-6 l=9.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l50 lab=VMID}
 C {lab_pin.sym} 1600 30 0 0 {name=l51 lab=RFIN}
-T {RFIN takes VMID with no DC current, so both sides of an arm sit at the same DC. 45k Thevenin and 2.3 pF settle in about 110 ns at ss} 1630 -20 0 0 0.2 0.2 {}
+T {RFIN takes VMID with no DC current, so both sides of an arm sit at the same DC. 10k Thevenin keeps RFIN within 1 mV in 0.2 us after power-up; 50k settled in about 3 us} 1630 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=CM model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 170 0 0 {name=l52 lab=VMID}
 C {lab_pin.sym} 1600 230 0 0 {name=l53 lab=VSS}
