@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 from calibration import CalibrationError, solve, worst_error_db  # noqa: E402
 from reading import charge_term, settled_reading  # noqa: E402
-from waves import MeasureError, level_at, read_columns, read_settings  # noqa: E402
+from waves import MeasureError, cycle_means, read_columns, read_settings  # noqa: E402
 
 PERIOD = 62.5e-9
 CLOCK_DELAY = 250e-9
@@ -145,16 +145,18 @@ def read_tone(folder, name):
     time, vout, vint, rfin, ifp, ifn = read_columns(folder / f"{name}.dat", 6)
     reading = settled_reading(time, vout, vint, WINDOW_START, PERIOD, SHORTEST, LONGEST, term)
     repeat = settled_reading(time, vout, vint, WINDOW_START + SHIFT * PERIOD, PERIOD, SHORTEST, LONGEST, term)
-    stop = WINDOW_START + reading["cycles"] * PERIOD
+    last = WINDOW_START + (reading["cycles"] - 1) * PERIOD
     common = (ifp + ifn) / 2
+    # Each node's DC over the window's first and last cycle; a cycle holds 150 RF periods exactly.
+    first_and_last = lambda values: [cycle_means(time, values, moment, PERIOD, 1)[0] for moment in (WINDOW_START, last)]
     return {
         "vout": reading["value"],
         "shift": abs(repeat["value"] - reading["value"]),
         "cycles": reading["cycles"],
         "change": reading["change"],
         "term": term,
-        "rfin": level_at(time, rfin, [WINDOW_START, stop]),
-        "ifcm": level_at(time, common, [WINDOW_START, stop]),
+        "rfin": first_and_last(rfin),
+        "ifcm": first_and_last(common),
     }
 
 

@@ -62,10 +62,10 @@ alterparam level=0
 reset
 tran 0.25n $&stop
 meas tran vout_off avg v(vout_diff) from=count_from to=count_to
-meas tran rfin_off_mv avg v(xdut.xcore.rfin) from=count_from to=count_to
-meas tran ifcm_off_mv avg v(if_common) from=count_from to=count_to
-let rfin_off_mv = rfin_off_mv * 1e3
-let ifcm_off_mv = ifcm_off_mv * 1e3
+meas tran rfin_off avg v(xdut.xcore.rfin) from=count_from to=count_to
+meas tran ifcm_off avg v(if_common) from=count_from to=count_to
+let rfin_off_mv = rfin_off * 1e3
+let ifcm_off_mv = ifcm_off * 1e3
 echo "rfin_off_mv = $&rfin_off_mv"
 echo "ifcm_off_mv = $&ifcm_off_mv"
 set vout_off = "$&vout_off"
@@ -79,15 +79,15 @@ run
 meas tran vout_on avg v(vout_diff) from=count_from to=count_to
 meas tran supply_avg avg i(vdd) from=count_from to=count_to
 let window_end = count_from + period
-meas tran rfin_start_mv avg v(xdut.xcore.rfin) from=count_from to=window_end
-meas tran ifcm_start_mv avg v(if_common) from=count_from to=window_end
+meas tran rfin_start avg v(xdut.xcore.rfin) from=count_from to=window_end
+meas tran ifcm_start avg v(if_common) from=count_from to=window_end
 let window_start = count_to - period
-meas tran rfin_end_mv avg v(xdut.xcore.rfin) from=window_start to=count_to
-meas tran ifcm_end_mv avg v(if_common) from=window_start to=count_to
-let rfin_start_mv = rfin_start_mv * 1e3
-let ifcm_start_mv = ifcm_start_mv * 1e3
-let rfin_end_mv = rfin_end_mv * 1e3
-let ifcm_end_mv = ifcm_end_mv * 1e3
+meas tran rfin_end avg v(xdut.xcore.rfin) from=window_start to=count_to
+meas tran ifcm_end avg v(if_common) from=window_start to=count_to
+let rfin_start_mv = rfin_start * 1e3
+let ifcm_start_mv = ifcm_start * 1e3
+let rfin_end_mv = rfin_end * 1e3
+let ifcm_end_mv = ifcm_end * 1e3
 echo "rfin_start_mv = $&rfin_start_mv"
 echo "ifcm_start_mv = $&ifcm_start_mv"
 echo "rfin_end_mv = $&rfin_end_mv"
