@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from offset import effective_input  # noqa: E402
-from waves import MeasureError, read_columns  # noqa: E402
+from waves import MeasureError, cycle_means, read_columns  # noqa: E402
 
 PERIOD = 62.5e-9
 FULLSCALE = 0.2
@@ -52,13 +52,13 @@ rsel vdd sel 1k
 xdut tap test sel en t0 t1 t2 t3 t4 clk dout ibias vrefp vrefn vdd 0 emetrim
 xload dout_load dout vdd 0 sg13g2_inv_1
 
-.save v(dout) v(xdut.xmod.intp) v(xdut.xmod.intn)
+.save v(dout) v(xdut.xmod.intp) v(xdut.xmod.intn) v(xdut.xcore.rfin) v(xdut.xcore.ifp) v(xdut.xcore.ifn)
 .tran 0.5n {stop}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(dout) v(xdut.xmod.intp,xdut.xmod.intn)
+wrdata {name}.dat v(dout) v(xdut.xmod.intp,xdut.xmod.intn) v(xdut.xcore.rfin) v(xdut.xcore.ifp) v(xdut.xcore.ifn)
 .endc
 .end
 """
@@ -114,11 +114,13 @@ def measure(codes, name, folder, header, netlist, vdd):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", done.stdout + done.stderr):
         raise MeasureError(f"ngspice failed on codes {codes}; see {name}.log")
-    time, dout, vint = read_columns(folder / f"{name}.dat", 3)
+    time, dout, vint, rfin, ifp, ifn = read_columns(folder / f"{name}.dat", 6)
     offsets = {}
     for code, start in zip(codes, schedule(codes)[1]):
         offsets[code] = effective_input(time, dout, vint, start, PERIOD, CYCLES, FULLSCALE, vdd / 2, LAG)[0]
         print(f"code_{code}_offset_mv = {offsets[code] * 1e3:.5f}")
+        print(f"code_{code}_rfin_mv = {cycle_means(time, rfin, start, PERIOD, CYCLES).mean() * 1e3:.3f}")
+        print(f"code_{code}_ifcm_mv = {cycle_means(time, (ifp + ifn) / 2, start, PERIOD, CYCLES).mean() * 1e3:.3f}")
     return offsets
 
 

@@ -173,3 +173,43 @@ Trim search stopped by the solver
    With 2 ns steps, the trim search at slow stopped with 'timestep too small' 3.4 ns after a clock edge,
    where the comparator decides and the sampling switches close. More Newton iterations a point
    (itl4 = 100, which the deck keeps) did not help alone; steps of at most 0.5 ns let the same run finish.
+
+Bias settling and the calibration measurement
+---------------------------------------------
+
+RF bias settling for microseconds
+   RFIN took its 0.20 V through a 45 kOhm divider, and the mixer's RF- node through 20 kOhm that also had
+   to charge both 10 pF filter capacitors through the ring. After a 200 ns supply ramp RFIN read 123 mV at
+   0.4 us and 177 mV at 1 us at tt, and the IF common mode lagged it. The dividers are now 10 kOhm a leg
+   (5 kOhm Thevenin, 10 uA each from the reference), and the filter's capacitance sits across the outputs
+   (2 x 2.5 pF) with 1 pF a side to ground, so the common mode has little to charge. With a static LO the
+   RF nodes then settle within 1 mV by 0.6 us at slow.
+
+IF common mode stalled with the tone off at slow
+   With the LO drivers at their trip point (0.54 V at ss, -40 C and 1.08 V) the ring switches were
+   nearly off, so the IF nodes floated: the IF common mode read 60 mV at 0.4 us and was still at 103 mV
+   after 3 us. A defined tone-off LO, one line at each rail, turns two switches fully on and fixes it.
+
+Integrator start-up pulls the RF bias at tt
+   The OTA's summing nodes come out of the supply ramp near 0.41 V, and until they have returned to
+   0.20 V (about 0.3 us) each sampling cycle draws common-mode charge from the filter. With only 1 pF a
+   side of common-mode capacitance this moved RFIN by about 2 mV at 0.6 us at tt. Every measuring window
+   opens after it has settled, and each bench prints RFIN and the IF common mode there.
+
+Calibration read from two-cycle windows
+   The first calibration bench averaged the filter output over the last two clock cycles of each 0.5 us
+   tone. The shared sampling capacitor kicks the filter by about 2.5 mV each cycle, depending on DOUT, so
+   such a window scattered by about 1 mV, and the tones had not settled. Each tone now has its own run
+   from power-up, is held for 12 filter time constants at slow, and is read over 16 to 20 whole cycles
+   chosen so that the integrator ends near where it started, with the remaining charge term
+   ``R Cint / T * dVint / N`` added back.
+
+Shifted window outside the run
+   The first version of the window search also read a shifted copy of each window inside the search, so
+   the bench's own shifted repeat asked for a window four cycles past the end of the run and stopped. The
+   search now reads one window, and the bench calls it twice.
+
+RFIN read as an instant value
+   The calibration bench first printed RFIN at the window's first instant, which with a tone on is a
+   point on the 2.4 GHz wave (213 mV for a 120 mV tone). It now prints the mean over the window's first
+   and last clock cycle, each of which holds 150 RF periods.
