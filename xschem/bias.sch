@@ -53,12 +53,12 @@ C {lab_pin.sym} 880 -200 0 0 {name=l33 lab=PBIAS}
 C {lab_pin.sym} 920 -170 0 0 {name=l34 lab=IB_OTA}
 C {lab_pin.sym} 920 -200 0 0 {name=l35 lab=VDD}
 T {20 units} 960 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPD l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPD l=4u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l36 lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l37 lab=PBIAS}
 C {lab_pin.sym} 1220 -170 0 0 {name=l38 lab=IB_DAC}
 C {lab_pin.sym} 1220 -200 0 0 {name=l39 lab=VDD}
-T {1 unit} 1260 -220 0 0 0.2 0.2 {}
+T {4 units, so the trim DAC's mirrors charge their gates within 0.2 us} 1260 -220 0 0 0.2 0.2 {}
 T {L = 4u keeps each output within 2.5 % down to 0.28 V across the device} 560 -120 0 0 0.2 0.2 {}
 T {EN low pulls both mirror gates to their rails} -300 420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 520 0 0 {name=MPI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

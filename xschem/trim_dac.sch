@@ -15,62 +15,62 @@ C {ipin.sym} -700 -120 0 0 {name=p8 lab=IB}
 C {iopin.sym} -700 -80 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -700 -40 0 0 {name=p10 lab=VSS}
 T {5-bit current steering: every unit goes to OUTP or OUTN, the sinks take half of the total from each side} -400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MNDT l=1u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MNDT l=1u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 70 0 0 {name=l11 lab=IB}
 C {lab_pin.sym} -420 100 0 0 {name=l12 lab=IB}
 C {lab_pin.sym} -380 130 0 0 {name=l13 lab=NSPLIT_D}
 C {lab_pin.sym} -380 100 0 0 {name=l14 lab=VSS}
-T {IB (1 uA) into a split-length diode} -340 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNDB l=20u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {IB (4 uA) into a split-length diode} -340 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=MNDB l=4u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 170 0 0 {name=l15 lab=NSPLIT_D}
 C {lab_pin.sym} -420 200 0 0 {name=l16 lab=IB}
 C {lab_pin.sym} -380 230 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} -380 200 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 100 0 0 {name=MNPT l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 100 0 0 {name=MNPT l=1u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 70 0 0 {name=l19 lab=PREF}
 C {lab_pin.sym} -170 100 0 0 {name=l20 lab=IB}
 C {lab_pin.sym} -130 130 0 0 {name=l21 lab=NSPLIT_P}
 C {lab_pin.sym} -130 100 0 0 {name=l22 lab=VSS}
-T {a quarter of MNDT and MNDB, so PREF carries 0.25 uA} -90 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -150 200 0 0 {name=MNPB l=20u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {9/16 of MNDT and MNDB, so PREF carries 2.25 uA} -90 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -150 200 0 0 {name=MNPB l=4u w=1u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 170 0 0 {name=l23 lab=NSPLIT_P}
 C {lab_pin.sym} -170 200 0 0 {name=l24 lab=IB}
 C {lab_pin.sym} -130 230 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} -130 200 0 0 {name=l26 lab=VSS}
 T {The upper devices hold both lower drains at the same voltage, so PREF draws IB at every corner} -450 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MPD l=20u w=1u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MPD l=2u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -230 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} -170 -200 0 0 {name=l28 lab=PREF}
 C {lab_pin.sym} -130 -170 0 0 {name=l29 lab=PREF}
 C {lab_pin.sym} -130 -200 0 0 {name=l30 lab=VDD}
-T {36 units, so a unit carries about 7 nA} -90 -220 0 0 0.2 0.2 {}
-T {The unit count sets the LSB: 0.5 mV at the filter output needs about 7 nA over the DC path through lpf and mixer with the tone off} -190 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=MPR l=20u w=1u ng=1 m=31 model=sg13_lv_pmos spiceprefix=X}
+T {W/L of about 80 units, so a unit carries about 27 nA} -90 -220 0 0 0.2 0.2 {}
+T {The unit current sets the LSB: 0.5 mV at the filter output needs about 27 nA around the 18 kOhm differential loop through lpf, the ring and RS with the tone off. PREF must settle in well under a microsecond after power-up, so the reference carries 2.25 uA through a short diode: at 20 um2 a unit and 0.25 uA the gate load took about 30 us} -190 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -200 0 0 {name=MPR l=2u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 -230 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 130 -200 0 0 {name=l32 lab=PREF}
 C {lab_pin.sym} 170 -170 0 0 {name=l33 lab=NREP}
 C {lab_pin.sym} 170 -200 0 0 {name=l34 lab=VDD}
-T {replica of all 31 units} 210 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=MNR l=10u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {16 units, a fifth of MPD} 210 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=MNR l=2u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 170 0 0 {name=l35 lab=NREP}
 C {lab_pin.sym} 130 200 0 0 {name=l36 lab=NREP}
 C {lab_pin.sym} 170 230 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 170 200 0 0 {name=l38 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 200 0 0 {name=MSP l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 200 0 0 {name=MSP l=2u w=0.5u ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 170 0 0 {name=l39 lab=OUTP}
 C {lab_pin.sym} 330 200 0 0 {name=l40 lab=NREP}
 C {lab_pin.sym} 370 230 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 370 200 0 0 {name=l42 lab=VSS}
-T {15.5 units a side} 410 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=MSN l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {31/32 of the replica, 15.5 units a side} 410 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=MSN l=2u w=0.5u ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 570 170 0 0 {name=l43 lab=OUTN}
 C {lab_pin.sym} 530 200 0 0 {name=l44 lab=NREP}
 C {lab_pin.sym} 570 230 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 570 200 0 0 {name=l46 lab=VSS}
 T {Sink mismatch only moves the common mode, because both sides always take the same} 150 280 0 0 0.2 0.2 {}
 T {bit 0} 900 -480 0 0 0.3 0.3 {}
-T {1u/20u unit fingers, 2^k of them in bit k: 20 um2 a unit holds the mismatch DNL near 0.1 LSB} 1060 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MU0_0 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u/5u unit fingers, 2^k of them in bit k: 5 um2 a unit in moderate inversion keeps the MSB step's DNL near 0.2 LSB (one sigma)} 1060 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MU0_0 l=5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 980 -400 0 0 {name=l48 lab=PREF}
 C {lab_pin.sym} 1020 -370 0 0 {name=l49 lab=B0}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 380 -280 0 0 {name=l64 lab=T0}
 C {lab_pin.sym} 420 -250 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 420 -280 0 0 {name=l66 lab=VSS}
 T {bit 1} 900 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -140 0 0 {name=MU1_0 l=20u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -140 0 0 {name=MU1_0 l=5u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -170 0 0 {name=l67 lab=VDD}
 C {lab_pin.sym} 980 -140 0 0 {name=l68 lab=PREF}
 C {lab_pin.sym} 1020 -110 0 0 {name=l69 lab=B1}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 380 -20 0 0 {name=l88 lab=T1}
 C {lab_pin.sym} 420 10 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 420 -20 0 0 {name=l90 lab=VSS}
 T {bit 2} 900 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MU2_0 l=20u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 0 {name=MU2_0 l=5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 90 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 980 120 0 0 {name=l92 lab=PREF}
 C {lab_pin.sym} 1020 150 0 0 {name=l93 lab=B2}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 380 240 0 0 {name=l120 lab=T2}
 C {lab_pin.sym} 420 270 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 420 240 0 0 {name=l122 lab=VSS}
 T {bit 3} 900 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 380 0 0 {name=MU3_0 l=20u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 380 0 0 {name=MU3_0 l=5u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 350 0 0 {name=l123 lab=VDD}
 C {lab_pin.sym} 980 380 0 0 {name=l124 lab=PREF}
 C {lab_pin.sym} 1020 410 0 0 {name=l125 lab=B3}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 380 500 0 0 {name=l168 lab=T3}
 C {lab_pin.sym} 420 530 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} 420 500 0 0 {name=l170 lab=VSS}
 T {bit 4} 900 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 640 0 0 {name=MU4_0 l=20u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 640 0 0 {name=MU4_0 l=5u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 610 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 980 640 0 0 {name=l172 lab=PREF}
 C {lab_pin.sym} 1020 670 0 0 {name=l173 lab=B4}
