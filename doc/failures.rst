@@ -213,3 +213,13 @@ RFIN read as an instant value
    The calibration bench first printed RFIN at the window's first instant, which with a tone on is a
    point on the 2.4 GHz wave (213 mV for a 120 mV tone). It now prints the mean over the window's first
    and last clock cycle, each of which holds 150 RF periods.
+
+Trim DAC too slow to turn on
+   The DAC's pMOS units (1/20 um, 7 nA) and its 36-unit reference diode put about 25 pF of gate on PREF,
+   which a 0.25 uA reference had to pull down from VDD: PREF read 1.107 V 2 us after power-up and reached
+   its 0.841 V only after about 30 us. Every trim run of the first cut therefore saw almost no DAC current,
+   which is why its trim step ranged from 0.004 to 6.2 mV and changed sign. The units are now 1/5 um at
+   27 nA (the DC loop through the filter, the ring and RS is about 18 kOhm now that the LO has a defined
+   tone-off state), the reference diode is a short 44/2 um device at 2.25 uA, and the bias block feeds the
+   DAC 4 uA, so PREF settles within 1 mV in 0.4 us at every corner. The trim step at tt reads 0.53 to
+   0.61 mV.
