@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 from calibration import CalibrationError, solve, worst_error_db  # noqa: E402
-from reading import charge_term, settled_reading  # noqa: E402
+from reading import charge_term, fitted_terms, settled_reading  # noqa: E402
 from waves import MeasureError, cycle_means, read_columns, read_settings  # noqa: E402
 
 PERIOD = 62.5e-9
@@ -135,16 +135,32 @@ def simulate(folder, header, netlist, vdd):
         raise MeasureError(f"ngspice failed on {', '.join(failed)}; see their logs")
 
 
-def read_tone(folder, name):
-    """The tone's settled reading, its shifted repeat and the operating point over its window."""
+def read_waves(folder, name):
+    """A tone's waveforms and the integrator term that its replicas predict."""
     log = folder / f"{name}.log"
     if not log.is_file():
         raise MeasureError(f"{log} is missing")
     settings = read_settings(log.read_text(errors="replace"), ("filter_resistance", "integrating_cap"))
-    term = charge_term(settings["filter_resistance"], settings["integrating_cap"], PERIOD)
-    time, vout, vint, rfin, ifp, ifn = read_columns(folder / f"{name}.dat", 6)
-    reading = settled_reading(time, vout, vint, WINDOW_START, PERIOD, SHORTEST, LONGEST, term)
-    repeat = settled_reading(time, vout, vint, WINDOW_START + SHIFT * PERIOD, PERIOD, SHORTEST, LONGEST, term)
+    columns = read_columns(folder / f"{name}.dat", 6)
+    return columns, charge_term(settings["filter_resistance"], settings["integrating_cap"], PERIOD)
+
+
+def charge_terms(waves):
+    """Both charge terms fitted over every tone's windows, and the fit's residual."""
+    integrator_term, output_term, residual = fitted_terms([columns[:3] for columns, _ in waves.values()],
+                                                          WINDOW_START, PERIOD, SHIFT + 1, SHORTEST, LONGEST)
+    predicted = min(term for _, term in waves.values())
+    # A fitted term far from what the filter's R predicts means the fit found something else.
+    if not 0.5 * predicted < integrator_term < 2 * predicted:
+        raise MeasureError(f"the fitted integrator term {integrator_term:.4g} is not within a factor of 2 of R Cint / T = {predicted:.4g}")
+    return integrator_term, output_term, residual, predicted
+
+
+def read_tone(columns, terms):
+    """The tone's settled reading, its repeat four cycles later and the operating point over its window."""
+    time, vout, vint, rfin, ifp, ifn = columns
+    reading = settled_reading(time, vout, vint, WINDOW_START, PERIOD, SHORTEST, LONGEST, *terms[:2])
+    repeat = settled_reading(time, vout, vint, WINDOW_START + SHIFT * PERIOD, PERIOD, SHORTEST, LONGEST, *terms[:2])
     last = WINDOW_START + (reading["cycles"] - 1) * PERIOD
     common = (ifp + ifn) / 2
     # Each node's DC over the window's first and last cycle; a cycle holds 150 RF periods exactly.
@@ -154,7 +170,6 @@ def read_tone(folder, name):
         "shift": abs(repeat["value"] - reading["value"]),
         "cycles": reading["cycles"],
         "change": reading["change"],
-        "term": term,
         "rfin": first_and_last(rfin),
         "ifcm": first_and_last(common),
     }
@@ -195,9 +210,15 @@ def report(values):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    waves = {name: read_waves(folder, name) for name in TONES}
+    terms = charge_terms(waves)
+    print(f"integrator_term = {terms[0]:.5f}")
+    print(f"integrator_term_rc = {terms[3]:.5f}")
+    print(f"output_term = {terms[1]:.4f}")
+    print(f"fit_residual_uv = {terms[2] * 1e6:.2f}")
     values, shifts = {}, {}
     for name, (port, level) in TONES.items():
-        tone = read_tone(folder, name)
+        tone = read_tone(waves[name][0], terms)
         values[f"{name}_level"], values[f"{name}_vout"] = level, tone["vout"]
         shifts[name] = tone["shift"]
         print(f"{name}_vout_mv = {tone['vout'] * 1e3:.5f}")
@@ -208,7 +229,6 @@ def main():
         print(f"{name}_rfin_end_mv = {tone['rfin'][1] * 1e3:.3f}")
         print(f"{name}_ifcm_mv = {tone['ifcm'][0] * 1e3:.3f}")
         print(f"{name}_ifcm_end_mv = {tone['ifcm'][1] * 1e3:.3f}")
-    print(f"charge_term = {tone['term']:.5f}")
     print(f"window_shift_uv = {max(shifts.values()) * 1e6:.2f}")
     report(values)
 

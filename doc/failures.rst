@@ -223,3 +223,14 @@ Trim DAC too slow to turn on
    tone-off state), the reference diode is a short 44/2 um device at 2.25 uA, and the bias block feeds the
    DAC 4 uA, so PREF settles within 1 mV in 0.4 us at every corner. The trim step at tt reads 0.53 to
    0.61 mV.
+
+Charge term from R Cint / T alone
+   The first corrected estimator added back ``R Cint / T`` times the integrator's change per cycle, as the
+   plan's arithmetic gives it. Read at 4 cycles' shift, a 100 mV tone still moved by 323 uV at tt. The
+   window's mean also leaves out the charge that the filter's own capacitance gains when the output ends
+   the window at another point of its DOUT-dependent ripple (C times the output's change), which is as
+   large as the sampling capacitor's share, and the resistance is the filter's plus the ring's. A fit over
+   25 windows of every tone gave terms of 0.072 and 1.57 (against 0.063 from R Cint / T), with a residual
+   of 1.1 uV, and the shifted repeat then moved by at most 4 uV at tt. The bench now fits both terms over
+   all of its tones at each corner and refuses a fit whose integrator term is not within a factor of two
+   of R Cint / T.

@@ -31,3 +31,22 @@ def write_run(folder, columns, settings):
     lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
     (folder / "count.dat").write_text("\n".join(lines) + "\n")
     (folder / "run.log").write_text("Circuit: bench\n" + "".join(f"{name} = {value}\n" for name, value in settings.items()))
+
+
+def filtered_output(vin, cycles, period=62.5e-9, integrator_term=0.072, output_term=1.57, kick=2e-3):
+    """Filter output of a first-order loop whose mean over each cycle sits the two charge terms below
+    vin: the integrator's step, and the output's own change over the cycle. The output starts each
+    cycle at a level kicked by the last decision and ends at the next one, and a raised cosine
+    carries the rest, so the waveform is continuous at every edge."""
+    time, dout, _, integrator, _ = modulate(vin, cycles, period=period)
+    phase = time / period % 1.0
+    index = np.minimum((time / period).astype(int), cycles - 1)
+    boundaries = np.interp(period * np.arange(cycles + 1), time, integrator)
+    steps = np.diff(boundaries)
+    decisions = np.interp(period * (np.arange(cycles + 1) + 0.5), time, dout) > 0.6
+    edges = vin + kick * (2 * decisions - 1)
+    jumps = np.diff(edges)
+    target = vin - integrator_term * steps - output_term * jumps
+    bump = target - (edges[:-1] + jumps / 2)
+    vout = edges[index] + jumps[index] * np.where(time >= cycles * period, 1.0, phase) + bump[index] * (1 - np.cos(2 * np.pi * phase))
+    return time, vout, integrator

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from calibrate import PERIOD, WINDOW_START, deck, evaluate, integrating_cap_size, read_tone, report
+from calibrate import PERIOD, WINDOW_START, charge_terms, deck, evaluate, integrating_cap_size, read_tone, read_waves, report
 from calibration import CalibrationError, amplitude, error_db, solve, worst_error_db
-from synthetic import modulate
+from synthetic import filtered_output
 from waves import MeasureError
 LEVELS = {"cal_low": 0.1, "cal_high": 0.186, "tap_1": 0.05, "tap_2": 0.12, "tap_3": 0.25}
 
@@ -108,18 +108,10 @@ def test_each_deck_drives_its_own_port():
     assert ".tran 2.5e-10" in deck("off", "h.spice", "n.spice", 1.2, ("18.3u", "18.3u"))
 
 
-def write_tone(folder, name, vin, term_parts=(7.8e3, 0.5e-12), garble=False):
-    """A tone's log and waveform file as its run leaves them: a first-order loop from the window's
-    start on, and a filter output that dips by the charge term in each cycle."""
-    cycles = 40
-    time, _, _, integrator, _ = modulate(vin, cycles, period=PERIOD)
-    begin = WINDOW_START - PERIOD
-    time = time + begin
-    steps = np.diff(np.interp(begin + PERIOD * np.arange(cycles + 1), time, integrator))
-    index = np.minimum(((time - begin) / PERIOD).astype(int), cycles - 1)
-    phase = 2 * np.pi * ((time - begin) / PERIOD % 1.0)
-    term = term_parts[0] * term_parts[1] / PERIOD
-    vout = vin - term * steps[index] * (1 - np.cos(phase))
+def write_tone(folder, name, vin, garble=False):
+    """A tone's log and waveform file as its run leaves them, from the window's start on."""
+    time, vout, integrator = filtered_output(vin, 40, period=PERIOD)
+    time = time + WINDOW_START - PERIOD
     rfin = np.full_like(time, 0.2)
     columns = [time, vout, integrator, rfin, rfin + 0.001, rfin - 0.001]
     lines = ["time v(xdut.outp,xdut.outn) v(xdut.xmod.intp,xdut.xmod.intn) v(rfin) v(ifp) v(ifn)"]
@@ -127,25 +119,41 @@ def write_tone(folder, name, vin, term_parts=(7.8e3, 0.5e-12), garble=False):
     if garble:
         lines[5] = lines[5].replace("e", "x", 1)
     (folder / f"{name}.dat").write_text("\n".join(lines) + "\n")
-    (folder / f"{name}.log").write_text(f"filter_resistance = {term_parts[0]}\nintegrating_cap = {term_parts[1]}\n")
+    (folder / f"{name}.log").write_text("filter_resistance = 7800\nintegrating_cap = 0.5e-12\n")
 
 
-def test_a_tone_reads_its_known_input(tmp_path):
-    write_tone(tmp_path, "tap_1", 0.0153)
-    tone = read_tone(tmp_path, "tap_1")
-    assert tone["vout"] == pytest.approx(0.0153, abs=1e-9)
-    assert tone["shift"] < 1e-9
-    assert tone["term"] == pytest.approx(0.0624)
-    assert tone["ifcm"][0] == pytest.approx(0.2)
+def test_tones_read_their_known_inputs(tmp_path):
+    inputs = {"cal_low": 0.0307, "cal_high": 0.0615, "tap_1": 0.0153}
+    for name, vin in inputs.items():
+        write_tone(tmp_path, name, vin)
+    waves = {name: read_waves(tmp_path, name) for name in inputs}
+    terms = charge_terms(waves)
+    assert terms[0] == pytest.approx(0.072, rel=1e-3)
+    assert terms[1] == pytest.approx(1.57, rel=1e-3)
+    assert terms[3] == pytest.approx(0.0624)
+    for name, vin in inputs.items():
+        tone = read_tone(waves[name][0], terms)
+        assert tone["vout"] == pytest.approx(vin, abs=1e-8)
+        assert tone["shift"] < 1e-8
+        assert tone["ifcm"][0] == pytest.approx(0.2)
+
+
+def test_a_fit_far_from_the_filter_is_refused(tmp_path):
+    for name, vin in {"cal_low": 0.0307, "tap_1": 0.0153}.items():
+        write_tone(tmp_path, name, vin)
+        (tmp_path / f"{name}.log").write_text("filter_resistance = 39000\nintegrating_cap = 0.5e-12\n")
+    waves = {name: read_waves(tmp_path, name) for name in ("cal_low", "tap_1")}
+    with pytest.raises(MeasureError):
+        charge_terms(waves)
 
 
 def test_a_tone_with_a_missing_or_garbled_input_fails(tmp_path):
     write_tone(tmp_path, "tap_2", 0.03, garble=True)
     with pytest.raises(MeasureError):
-        read_tone(tmp_path, "tap_2")
+        read_waves(tmp_path, "tap_2")
     write_tone(tmp_path, "tap_3", 0.03)
     (tmp_path / "tap_3.log").write_text("filter_resistance = 7800\n")
     with pytest.raises(MeasureError):
-        read_tone(tmp_path, "tap_3")
+        read_waves(tmp_path, "tap_3")
     with pytest.raises(MeasureError):
-        read_tone(tmp_path, "cal_low")
+        read_waves(tmp_path, "cal_low")
