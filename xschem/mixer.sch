@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Mixer: resistive divider into RF+, RF- bypassed at 0.2 V, four-switch ring} -400 -460 0 0 0.3 0.3 {}
-T {LON drives the RF+ to IFP switch. The LO is ahead of RF+ at the fast corner and behind it at the slow one. A phase-advance section would widen that spread and a lag section would move its centre, so the divider carries no capacitor.} -400 -420 0 0 0.2 0.2 {}
+T {Mixer: divider and lag section into RF+, RF- bypassed at 0.2 V, four-switch ring} -400 -460 0 0 0.3 0.3 {}
+T {LON drives the RF+ to IFP switch. The LO lags RF+ at the slow corner and leads it at the fast one, by about the same amount once CL lags RF+ by 20 degrees, so the phase stays within 40 degrees at every corner.} -400 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=RF}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=LOP}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=LON}
@@ -32,7 +32,11 @@ T {0.5k series arm, low impedance keeps switch and wire capacitance from adding 
 C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RS w=1u l=4.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=rfp}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=rfm}
-T {1.2k, k about 0.68 with the filter load, re-biases RF+ to RF-} 1060 -70 0 0 0.2 0.2 {}
+T {1.2k re-biases RF+ to RF-, and k is 0.57 to 0.61 with CL and the filter load} 1060 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CL model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l35 lab=rfp}
+C {lab_pin.sym} 1300 30 0 0 {name=l36 lab=rfm}
+T {75 fF to AC ground, 20 degrees of lag with the 0.4k source of RF+} 1320 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l11 lab=rfp}
 C {lab_pin.sym} -20 240 0 0 {name=l12 lab=LON}
