@@ -98,6 +98,49 @@ Small-signal gain as the target
    third stage needs about 0.28 V at its input to switch fully. Limiting, not gain, is now what each trial
    is judged by.
 
+Limiter redesign: gain is set by node capacitance
+   The second design follows the plan's load rule (cross-coupled pairs, devices at 38 to 60 uA/um with
+   L = 0.13 um, AC coupling after every stage). Each stage still gives only about 3.3 times at 2.4 GHz,
+   because stage 2's output carries about 26 fF (11 fF from the next stage through its coupling cap, 7 fF
+   from the cross pair, 2 fF of wire, the rest its own drains), and more current or a stronger cross pair
+   adds capacitance in proportion. Three stages reach 19.3 to 29.2 dB, and the hot corners lose 5 to 7 dB
+   as gm/I falls. Three recorded attempts (doc/design_review.rst, RV-5) left the limiting loss at 1.45 to
+   4.33 dB.
+
+DC cross pairs limit the load drop
+   With their gates at the output common mode, the cross pairs need their Vgs there, which caps the load
+   drop near 0.33 V at slow and -40 C. AC-coupling the cross gates and biasing them from vb removed the
+   limit and allowed 0.55 V drops.
+
+AM-PM from compressing stages
+   Stages whose load changes as they compress (cross pairs, Miller capacitance) move the LO phase with
+   the tone level: 13 degrees at stage 1's output at tt already, 23 to 52 degrees at the LO. Neutralising
+   caps add 1.5 dB of gain but make it worse. The first cut's resistor-loaded stages moved it by 1.9 to
+   15.7 degrees, and read 50 mV 0.30 dB low after calibration at tt in the new calibration bench, against
+   0.86 dB with the new stages.
+
+Replica-biased drivers stall at slow
+   At ss, -40 C and 1.08 V inverter drivers biased at a replica trip point did not switch below about
+   0.3 V of drive, and a 10 to 20 mV rest offset cost 5 to 15 % of duty cycle. The first inverter now has
+   its nMOS and pMOS gates coupled separately and biased 104 mV above and 151 mV below the trip point, and
+   the rest offset is switched off by a tone detector while a tone is present.
+
+More inverters spread the phase
+   Three or four inverters a side spread phi by 135 to 165 degrees across corners; two give 79.
+
+Tone detector versions
+   Source followers had no headroom at slow, strong-inversion pairs did not rectify at fast, nanoamp
+   currents leaked at fast and 125 C, and an undetected rest offset took about 7 ns to settle through a
+   41 kOhm bias resistor. The detector is a weak-inversion pair on the third stage's output against a 1.5
+   times replica current, and the driver bias resistors are 21 kOhm.
+
+Footer in the first driver inverter
+   It slowed the inverter at slow and -40 C; only the replica keeps one.
+
+Floating mirror gates in power-down
+   With IB off, the pMOS mirror gates floated and leaked 20 uA at fast and 125 C. Sleep-controlled
+   pull-ups hold them at VDD (10.5 uA of transistor leakage remains there, 0.07 uA at tt).
+
 Modulator
 ---------
 
