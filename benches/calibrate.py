@@ -22,6 +22,8 @@ RAMP = 200e-9
 # constants at slow.
 WINDOW_START = CLOCK_DELAY + 20.25 * PERIOD
 SHORTEST, LONGEST, SHIFT = 16, 20, 4
+# RF bias and IF common mode must be within 1 mV of final 0.6 us after the supply is up.
+SETTLED = RAMP + 0.6e-6
 RF_STEP = 41.67e-12
 OFF_STEP = 0.25e-9
 
@@ -172,6 +174,8 @@ def read_tone(columns, terms):
         "change": reading["change"],
         "rfin": first_and_last(rfin),
         "ifcm": first_and_last(common),
+        "rfin_early": cycle_means(time, rfin, SETTLED - PERIOD, PERIOD, 1)[0],
+        "ifcm_early": cycle_means(time, common, SETTLED - PERIOD, PERIOD, 1)[0],
     }
 
 
@@ -229,6 +233,8 @@ def main():
         print(f"{name}_rfin_end_mv = {tone['rfin'][1] * 1e3:.3f}")
         print(f"{name}_ifcm_mv = {tone['ifcm'][0] * 1e3:.3f}")
         print(f"{name}_ifcm_end_mv = {tone['ifcm'][1] * 1e3:.3f}")
+        print(f"{name}_rfin_settling_mv = {(tone['rfin_early'] - tone['rfin'][0]) * 1e3:.3f}")
+        print(f"{name}_ifcm_settling_mv = {(tone['ifcm_early'] - tone['ifcm'][0]) * 1e3:.3f}")
     print(f"window_shift_uv = {max(shifts.values()) * 1e6:.2f}")
     report(values)
 

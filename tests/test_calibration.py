@@ -109,9 +109,9 @@ def test_each_deck_drives_its_own_port():
 
 
 def write_tone(folder, name, vin, garble=False):
-    """A tone's log and waveform file as its run leaves them, from the window's start on."""
-    time, vout, integrator = filtered_output(vin, 40, period=PERIOD)
-    time = time + WINDOW_START - PERIOD
+    """A tone's log and waveform file as its run leaves them, in whole cycles up to the window's start."""
+    time, vout, integrator = filtered_output(vin, 60, period=PERIOD)
+    time = time + WINDOW_START - 24 * PERIOD
     rfin = np.full_like(time, 0.2)
     columns = [time, vout, integrator, rfin, rfin + 0.001, rfin - 0.001]
     lines = ["time v(xdut.outp,xdut.outn) v(xdut.xmod.intp,xdut.xmod.intn) v(rfin) v(ifp) v(ifn)"]
