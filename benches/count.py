@@ -27,6 +27,16 @@ def count(time, dout, vin, vint, start, period, cycles, fullscale, gain, thresho
     return ones, ideal, abs(ones - ideal)
 
 
+def longest_run(time, dout, start, period, cycles, threshold):
+    """The most consecutive equal decisions in the window. A loop that settles at a
+    mid-scale input alternates, so this is 1 or 2 there; a limit cycle shows as a long run."""
+    moments = start + period * (np.arange(int(cycles)) + 0.5)
+    bits = level_at(time, dout, moments) > threshold
+    changes = np.flatnonzero(np.diff(bits.astype(int)) != 0)
+    edges = np.concatenate(([-1], changes, [len(bits) - 1]))
+    return int(np.max(np.diff(edges)))
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if "SIGNOFF_VDD" not in os.environ:
@@ -41,6 +51,9 @@ def main():
     print(f"count_ones = {ones}")
     print(f"count_ideal = {ideal:.4f}")
     print(f"count_error = {error:.4f}")
+    run = longest_run(time, dout, settings["count_from"], settings["count_period"], settings["count_cycles"],
+                      float(os.environ["SIGNOFF_VDD"]) / 2)
+    print(f"dout_longest_run = {run}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Emetrim modulator: ones counted over 256 cycles at a DC input through the filter
 
 .param vin=0.16
-.param period=62.5n settle=8 cycles=256
+.param period=62.5n settle=8 cycles=256 maxstep=0.5n
 .param tstart='10n + settle*period'
 .param tstop='tstart + cycles*period + 2n'
 .csparam tstart={tstart}
@@ -13,6 +13,9 @@ Emetrim modulator: ones counted over 256 cycles at a DC input through the filter
 * supply, bias and reference
 VDD vdd 0 {vdd}
 IBIAS vdd ibias dc 20u
+* bias pin capacitance and the source's output resistance
+CPIN ibias 0 1p
+RPIN ibias 0 100meg
 VREFP vrefp 0 0.30
 VREFN vrefn 0 0.10
 VEN en 0 {vdd}
@@ -34,6 +37,17 @@ xmod inp inn vrefp vrefn clk en ib dout vdd 0 modulator
 * DOUT drives a kit inverter, as the decimator input would
 xload doutb dout vddc 0 sg13g2_inv_1
 
+* A second comparator, on its own supply and clock buffer, sees the integrator's
+* common mode with 1 mV of overdrive whose sign changes every cycle, so its D
+* toggles each decision and the delay from its clock to D is the decision time.
+VDDT vddt 0 {vdd}
+xclkt clkt clkraw vddc 0 sg13g2_buf_4
+ECMT cmt 0 vol='(v(xmod.intp)+v(xmod.intn))/2'
+VDIF dift 0 pulse(-1m 1m {10n+0.75*period} 100p 100p {period-100p} {2*period})
+ETP tinp cmt dift 0 0.5
+ETN tinn cmt dift 0 -0.5
+xcmpt tinp tinn clkt en dt doutt vddt 0 comparator
+
 * The summing nodes and the CMFB control node are reached only through
 * capacitors, so they are held near their working values for the operating
 * point. The nodesets start the phase latch in phi2, where CLK = 0 puts it;
@@ -43,14 +57,18 @@ xload doutb dout vddc 0 sg13g2_inv_1
 .nodeset v(xmod.p2)={vdd} v(xmod.p2e)={vdd} v(xmod.p2b)=0 v(xmod.xclk.fb1)=0 v(xmod.xclk.fb2)={vdd}
 .nodeset v(xmod.xclk.f1a)={vdd} v(xmod.xclk.f2a)=0
 
-* An 8 ns maximum step with trtol=20 keeps a run near three CPU-minutes. A looser
-* trtol (30 or more) costs the charge accuracy: 2 to 5 counts at the slow corner.
-* Some runs abort with 'timestep too small' at a P1 rising edge, where the
-* comparator decides and the sampling switches close. gmin=1e-10 lets more of
-* them finish; its 20 pA at a summing node moves the count by far less than 0.01.
+* A 0.5 ns maximum step keeps a run near 2.7 CPU-minutes. With 8 ns steps a step of
+* about 1 ns across the P2E edge now and then landed the comparator's latch in its
+* other state, which put a wrong reference into that cycle (1 to 5 counts at the slow
+* corner). Runs can still stop with 'timestep too small' within a few ns of a clock
+* edge, at every step size, trtol, reltol, abstol and vntol tried. A looser trtol
+* (30 or more) costs the charge accuracy. The half-step check runs with
+* maxstep=0.25n. gmin=1e-10 puts 20 pA on a summing node, which moves the count by
+* far less than 0.01.
 .option method=gear reltol=1e-3 trtol=20 gmin=1e-10
 .save v(dout) v(inp) v(inn) v(xmod.intp) v(xmod.intn) v(xmod.p1) v(xmod.p1e) v(xmod.p2) v(xmod.p2e) i(VDD)
-.tran 8n {tstop} 0 8n
+.save v(clkt) v(dt) i(VDDT)
+.tran {maxstep} {tstop} 0 {maxstep}
 
 .control
 run
@@ -83,12 +101,32 @@ meas tran vint_max max vint from=tk0 to=tk1
 meas tran vint_min min vint from=tk0 to=tk1
 let kick = 1e3*max(vint_max - vint_pre, vint_pre - vint_min)
 echo "kickback_mv = $&kick"
+meas tran vint_post find vint at=tk1
+let kick_left = 1e3*abs(vint_post - vint_pre)
+echo "kickback_left_mv = $&kick_left"
 
 * supply current of the modulator over the counted window, IB excluded
 let tend = tstart + tcount
 meas tran idd_avg avg i(VDD) from=tstart to=tend
 let idd_ua = -idd_avg*1e6
 echo "supply_current_ua = $&idd_ua"
+
+* integrator output common mode, which is the comparator's input common mode
+let vcm_int = (v(xmod.intp) + v(xmod.intn))/2
+meas tran cm_avg avg vcm_int from=tstart to=tend
+echo "integrator_cm_v = $&cm_avg"
+
+* decision time at 1 mV, one decision of each sign, and the comparator's current
+meas tran tclk_a when v(clkt)=vhalf rise=1 from=tstart
+meas tran tdec_a when v(dt)=vhalf cross=1 td=tclk_a
+let tnext = tclk_a + 0.5*62.5e-9
+meas tran tclk_b when v(clkt)=vhalf rise=1 from=tnext
+meas tran tdec_b when v(dt)=vhalf cross=1 td=tclk_b
+let decision = 1e9*max(tdec_a - tclk_a, tdec_b - tclk_b)
+echo "comparator_decision_ns = $&decision"
+meas tran icmp_avg avg i(VDDT) from=tstart to=tend
+let icmp_ua = -icmp_avg*1e6
+echo "comparator_current_ua = $&icmp_ua"
 
 echo "count_from = $&tstart"
 echo "count_period = 62.5e-9"

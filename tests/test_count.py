@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from count import count
+from count import count, longest_run
 from synthetic import modulate, write_run
 from waves import MeasureError, cycle_means
 
@@ -74,8 +74,27 @@ def test_script_reads_a_run(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     assert f"count_ones = {ones}" in done.stdout
-    error = float(done.stdout.split("count_error = ")[1])
+    error = float(done.stdout.split("count_error = ")[1].split()[0])
     assert error < 1e-3
+
+
+def test_longest_run_of_known_patterns():
+    time, dout, vin, vint, ones = modulate(0.0, 64)
+    assert longest_run(time, dout, 0, PERIOD, 64, 0.6) <= 2
+    bits = np.array([1, 1, 1, 0, 1, 0, 0, 0, 0, 0, 1, 1])
+    time = np.linspace(0, 12 * PERIOD, 12 * 40 + 1)
+    dout = 1.2 * bits[np.minimum((time / PERIOD).astype(int), 11)]
+    assert longest_run(time, dout, 0, PERIOD, 12, 0.6) == 5
+    assert longest_run(time, 1.2 - dout, 0, PERIOD, 12, 0.6) == 5
+    assert longest_run(time, dout, 0, PERIOD, 4, 0.6) == 3
+
+
+def test_script_prints_the_longest_run(tmp_path):
+    time, dout, vin, vint, ones = modulate(0.0, 64)
+    write_run(tmp_path, [time, dout, vin, vint], settings(64))
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert int(done.stdout.split("dout_longest_run = ")[1]) <= 2
 
 
 def test_script_fails_without_its_file(tmp_path):

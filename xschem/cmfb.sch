@@ -37,47 +37,95 @@ C {lab_pin.sym} 1500 30 0 0 {name=l12 lab=BP}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C2N model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l13 lab=AN}
 C {lab_pin.sym} 0 290 0 0 {name=l14 lab=BN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 230 0 0 {name=l15 lab=VCM}
-C {lab_pin.sym} 280 260 0 0 {name=l16 lab=P1B}
-C {lab_pin.sym} 320 290 0 0 {name=l17 lab=AP}
-C {lab_pin.sym} 320 260 0 0 {name=l18 lab=VDD}
-T {pMOS only, every node here sits at 0.5 V or above} 340 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 230 0 0 {name=l19 lab=VBT}
-C {lab_pin.sym} 580 260 0 0 {name=l20 lab=P1B}
-C {lab_pin.sym} 620 290 0 0 {name=l21 lab=BP}
-C {lab_pin.sym} 620 260 0 0 {name=l22 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 230 0 0 {name=l23 lab=VCM}
-C {lab_pin.sym} 880 260 0 0 {name=l24 lab=P1B}
-C {lab_pin.sym} 920 290 0 0 {name=l25 lab=AN}
-C {lab_pin.sym} 920 260 0 0 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 0 {name=l27 lab=VBT}
-C {lab_pin.sym} 1180 260 0 0 {name=l28 lab=P1B}
-C {lab_pin.sym} 1220 290 0 0 {name=l29 lab=BN}
-C {lab_pin.sym} 1220 260 0 0 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 230 0 0 {name=l31 lab=OUTP}
-C {lab_pin.sym} 1480 260 0 0 {name=l32 lab=P2B}
-C {lab_pin.sym} 1520 290 0 0 {name=l33 lab=AP}
-C {lab_pin.sym} 1520 260 0 0 {name=l34 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 0 {name=l35 lab=CMFB}
-C {lab_pin.sym} -20 520 0 0 {name=l36 lab=P2B}
-C {lab_pin.sym} 20 550 0 0 {name=l37 lab=BP}
-C {lab_pin.sym} 20 520 0 0 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 520 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 490 0 0 {name=l39 lab=OUTN}
-C {lab_pin.sym} 280 520 0 0 {name=l40 lab=P2B}
-C {lab_pin.sym} 320 550 0 0 {name=l41 lab=AN}
-C {lab_pin.sym} 320 520 0 0 {name=l42 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 490 0 0 {name=l43 lab=CMFB}
-C {lab_pin.sym} 580 520 0 0 {name=l44 lab=P2B}
-C {lab_pin.sym} 620 550 0 0 {name=l45 lab=BN}
-C {lab_pin.sym} 620 520 0 0 {name=l46 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 900 520 0 0 {name=W1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 490 0 0 {name=l47 lab=CMFB}
-C {lab_pin.sym} 900 550 0 0 {name=l48 lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 260 0 0 {name=XI1 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 260 260 0 0 {name=l15 lab=P1B}
+C {lab_pin.sym} 340 260 0 0 {name=l16 lab=P1}
+T {true phases for the nMOS halves} 340 200 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 260 0 0 {name=XI2 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 560 260 0 0 {name=l17 lab=P2B}
+C {lab_pin.sym} 640 260 0 0 {name=l18 lab=P2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 230 0 0 {name=l19 lab=VCM}
+C {lab_pin.sym} 880 260 0 0 {name=l20 lab=P1}
+C {lab_pin.sym} 920 290 0 0 {name=l21 lab=AP}
+C {lab_pin.sym} 920 260 0 0 {name=l22 lab=VSS}
+T {transmission gates, since at 1.08 V and -40 C a node near VDD/2 turns neither a lone nMOS nor a lone pMOS on} 940 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 0 {name=l23 lab=VCM}
+C {lab_pin.sym} 1180 260 0 0 {name=l24 lab=P1B}
+C {lab_pin.sym} 1220 290 0 0 {name=l25 lab=AP}
+C {lab_pin.sym} 1220 260 0 0 {name=l26 lab=VDD}
+T {matched to the nMOS half} 1240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 230 0 0 {name=l27 lab=VBT}
+C {lab_pin.sym} 1480 260 0 0 {name=l28 lab=P1}
+C {lab_pin.sym} 1520 290 0 0 {name=l29 lab=BP}
+C {lab_pin.sym} 1520 260 0 0 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l31 lab=VBT}
+C {lab_pin.sym} -20 520 0 0 {name=l32 lab=P1B}
+C {lab_pin.sym} 20 550 0 0 {name=l33 lab=BP}
+C {lab_pin.sym} 20 520 0 0 {name=l34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 490 0 0 {name=l35 lab=VCM}
+C {lab_pin.sym} 280 520 0 0 {name=l36 lab=P1}
+C {lab_pin.sym} 320 550 0 0 {name=l37 lab=AN}
+C {lab_pin.sym} 320 520 0 0 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 490 0 0 {name=l39 lab=VCM}
+C {lab_pin.sym} 580 520 0 0 {name=l40 lab=P1B}
+C {lab_pin.sym} 620 550 0 0 {name=l41 lab=AN}
+C {lab_pin.sym} 620 520 0 0 {name=l42 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 490 0 0 {name=l43 lab=VBT}
+C {lab_pin.sym} 880 520 0 0 {name=l44 lab=P1}
+C {lab_pin.sym} 920 550 0 0 {name=l45 lab=BN}
+C {lab_pin.sym} 920 520 0 0 {name=l46 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 520 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 490 0 0 {name=l47 lab=VBT}
+C {lab_pin.sym} 1180 520 0 0 {name=l48 lab=P1B}
+C {lab_pin.sym} 1220 550 0 0 {name=l49 lab=BN}
+C {lab_pin.sym} 1220 520 0 0 {name=l50 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 490 0 0 {name=l51 lab=OUTP}
+C {lab_pin.sym} 1480 520 0 0 {name=l52 lab=P2}
+C {lab_pin.sym} 1520 550 0 0 {name=l53 lab=AP}
+C {lab_pin.sym} 1520 520 0 0 {name=l54 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l55 lab=OUTP}
+C {lab_pin.sym} -20 780 0 0 {name=l56 lab=P2B}
+C {lab_pin.sym} 20 810 0 0 {name=l57 lab=AP}
+C {lab_pin.sym} 20 780 0 0 {name=l58 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 750 0 0 {name=l59 lab=CMFB}
+C {lab_pin.sym} 280 780 0 0 {name=l60 lab=P2}
+C {lab_pin.sym} 320 810 0 0 {name=l61 lab=BP}
+C {lab_pin.sym} 320 780 0 0 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 750 0 0 {name=l63 lab=CMFB}
+C {lab_pin.sym} 580 780 0 0 {name=l64 lab=P2B}
+C {lab_pin.sym} 620 810 0 0 {name=l65 lab=BP}
+C {lab_pin.sym} 620 780 0 0 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 750 0 0 {name=l67 lab=OUTN}
+C {lab_pin.sym} 880 780 0 0 {name=l68 lab=P2}
+C {lab_pin.sym} 920 810 0 0 {name=l69 lab=AN}
+C {lab_pin.sym} 920 780 0 0 {name=l70 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 780 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 750 0 0 {name=l71 lab=OUTN}
+C {lab_pin.sym} 1180 780 0 0 {name=l72 lab=P2B}
+C {lab_pin.sym} 1220 810 0 0 {name=l73 lab=AN}
+C {lab_pin.sym} 1220 780 0 0 {name=l74 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 780 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 750 0 0 {name=l75 lab=CMFB}
+C {lab_pin.sym} 1480 780 0 0 {name=l76 lab=P2}
+C {lab_pin.sym} 1520 810 0 0 {name=l77 lab=BN}
+C {lab_pin.sym} 1520 780 0 0 {name=l78 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l79 lab=CMFB}
+C {lab_pin.sym} -20 1040 0 0 {name=l80 lab=P2B}
+C {lab_pin.sym} 20 1070 0 0 {name=l81 lab=BN}
+C {lab_pin.sym} 20 1040 0 0 {name=l82 lab=VDD}
+C {sg13g2_pr/cap_cpara.sym} 300 1040 0 0 {name=W1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 1010 0 0 {name=l83 lab=CMFB}
+C {lab_pin.sym} 300 1070 0 0 {name=l84 lab=VSS}

@@ -13,19 +13,19 @@ C {opin.sym} -300 -140 0 0 {name=p5 lab=D}
 C {opin.sym} -300 -100 0 0 {name=p6 lab=DOUT}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -300 -20 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {tail, twice the pair width} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail as wide as one input device} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=XA}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=TL}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {strong enough to pull the latch down from a 0.55 V input common mode at the slow corner} 340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 um so that the pair still conducts at the slow corner, where the input common mode (VDD/2, 0.54 V) sits near Vth; 1 mV resolves in about 1.7 ns there} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=TL}
@@ -82,20 +82,20 @@ C {lab_pin.sym} 40 520 0 0 {name=l48 lab=SB}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 300 520 0 0 {name=XL1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 240 500 0 0 {name=l49 lab=SB}
 C {lab_pin.sym} 240 540 0 0 {name=l50 lab=QB}
-C {lab_pin.sym} 360 520 0 0 {name=l51 lab=D}
+C {lab_pin.sym} 360 520 0 0 {name=l51 lab=DL}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 600 520 0 0 {name=XL2 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 540 500 0 0 {name=l52 lab=SA}
-C {lab_pin.sym} 540 540 0 0 {name=l53 lab=D}
+C {lab_pin.sym} 540 540 0 0 {name=l53 lab=DL}
 C {lab_pin.sym} 660 520 0 0 {name=l54 lab=QB}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 900 520 0 0 {name=XOUT VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 840 500 0 0 {name=l55 lab=D}
+C {lab_pin.sym} 840 500 0 0 {name=l55 lab=DL}
 C {lab_pin.sym} 840 540 0 0 {name=l56 lab=EN}
 C {lab_pin.sym} 960 520 0 0 {name=l57 lab=DOUT}
-C {sg13g2_pr/cap_cpara.sym} 1200 520 0 0 {name=W1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1200 520 0 0 {name=W1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 490 0 0 {name=l58 lab=OA}
 C {lab_pin.sym} 1200 550 0 0 {name=l59 lab=VSS}
-T {wire loads on the regenerating nodes, which also keep the transient solver converging through the decision} 1240 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 520 0 0 {name=W2 model=cparasitic C=2f spiceprefix=X}
+T {10 fF on the latch outputs, wire load with margin; the slower regeneration also eases the transient solver through the decision} 1240 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1500 520 0 0 {name=W2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1500 490 0 0 {name=l60 lab=OB}
 C {lab_pin.sym} 1500 550 0 0 {name=l61 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=W3 model=cparasitic C=2f spiceprefix=X}
@@ -107,3 +107,7 @@ C {lab_pin.sym} 300 810 0 0 {name=l65 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 780 0 0 {name=W5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 750 0 0 {name=l66 lab=TL}
 C {lab_pin.sym} 600 810 0 0 {name=l67 lab=VSS}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 1500 780 0 0 {name=XBD VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1460 780 0 0 {name=l76 lab=DL}
+C {lab_pin.sym} 1540 780 0 0 {name=l77 lab=D}
+T {D leaves through a buffer, so the reference-select gates and their phase-2 edges neither load nor kick the latch node} 1540 720 0 0 0.2 0.2 {}

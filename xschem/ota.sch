@@ -73,7 +73,7 @@ C {lab_pin.sym} 880 260 0 0 {name=l36 lab=VBP}
 C {lab_pin.sym} 920 290 0 0 {name=l37 lab=VBNS}
 C {lab_pin.sym} 920 260 0 0 {name=l38 lab=VDD}
 T {same as PB3} 940 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MB4 l=2u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MB4 l=1u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=VBNC}
 C {lab_pin.sym} 1180 260 0 0 {name=l40 lab=VBNC}
 C {lab_pin.sym} 1220 290 0 0 {name=l41 lab=NX}
@@ -83,7 +83,7 @@ C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=RN w=0.5u l=52u model=rppd body=VSS sp
 C {lab_pin.sym} 1500 230 0 0 {name=l43 lab=NX}
 C {lab_pin.sym} 1500 290 0 0 {name=l44 lab=VSS}
 T {fold nodes near 0.33 V from 10 uA} 1540 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MB6 l=2u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MB6 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l45 lab=VBNS}
 C {lab_pin.sym} -20 520 0 0 {name=l46 lab=VBNS}
 C {lab_pin.sym} 20 550 0 0 {name=l47 lab=NY}
@@ -163,25 +163,25 @@ C {lab_pin.sym} 1180 1040 0 0 {name=l94 lab=IB}
 C {lab_pin.sym} 1220 1070 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 1220 1040 0 0 {name=l96 lab=VSS}
 T {matched to N1} 1240 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=NS1 l=2u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1040 0 0 {name=NS1 l=1u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1010 0 0 {name=l97 lab=F1}
 C {lab_pin.sym} 1480 1040 0 0 {name=l98 lab=VBNS}
 C {lab_pin.sym} 1520 1070 0 0 {name=l99 lab=S1}
 C {lab_pin.sym} 1520 1040 0 0 {name=l100 lab=VSS}
-T {sink cascode, restores the gain lost to the halo implant} 1540 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=NS2 l=2u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink cascode, restores the gain lost to the halo implant; L = 1 um keeps its drain small on the fold node} 1540 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=NS2 l=1u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l101 lab=F2}
 C {lab_pin.sym} -20 1300 0 0 {name=l102 lab=VBNS}
 C {lab_pin.sym} 20 1330 0 0 {name=l103 lab=S2}
 C {lab_pin.sym} 20 1300 0 0 {name=l104 lab=VSS}
 T {matched to NS1} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1300 0 0 {name=NC1 l=2u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1300 0 0 {name=NC1 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 0 {name=l105 lab=OUTN}
 C {lab_pin.sym} 280 1300 0 0 {name=l106 lab=VBNC}
 C {lab_pin.sym} 320 1330 0 0 {name=l107 lab=F1}
 C {lab_pin.sym} 320 1300 0 0 {name=l108 lab=VSS}
-T {25 uA output cascode, long for gain} 340 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=NC2 l=2u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {25 uA output cascode; L = 1 um shrinks the fold-node capacitance, which lifts the second pole to about four times the phase-2 crossover} 340 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=NC2 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1270 0 0 {name=l109 lab=OUTP}
 C {lab_pin.sym} 580 1300 0 0 {name=l110 lab=VBNC}
 C {lab_pin.sym} 620 1330 0 0 {name=l111 lab=F2}
