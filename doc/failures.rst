@@ -180,6 +180,43 @@ Loop-gain bench
    1e6 H loop breakers resonated near 250 Hz and gave a false CM crossing; 1e12 H fixed it. The unwrapped
    phase read -280 degrees, so the bench uses the wrapped phase.
 
+CMFB switches could not pass the common mode at slow
+   The limit cycle at slow (integrator +-0.4 V, DOUT in runs of nine) came from the CMFB, not only from
+   the comparator. Its pMOS-only switches cannot pass a node near 0.4 to 0.54 V at ss and -40 C, where
+   |Vth| is about 0.55 V with the body at VDD, so the refresh capacitor never refreshed, its plates
+   floated up to 0.8 V, and the integrator's output common mode sat at 0.37 to 0.39 V instead of VDD/2.
+   Every CMFB switch is now a transmission gate, and the output common mode reads 0.542 V at slow.
+
+Comparator pair at the slow common mode
+   The 2 um nMOS pair did not decide at a 0.45 V input common mode at slow. An 8 um pair and tail resolve
+   1 mV in 1.7 ns there.
+
+Phase margin in the sampling phase
+   With Cs off the summing node, the OTA had 42 to 53 degrees in phi1. The fold node's cascodes were too
+   slow: NC1/NC2 went from 24/2 um to 12/1 um and NS1/NS2 from 120/2 um to 60/1 um, with their bias
+   replicas, for at least 65.9 degrees in both phases. A two-device sink stack cost about 10 dB of gain and
+   was reverted. The DC gain at 125 C is 55.5 to 59.0 dB.
+
+8 ns steps across the P2E edge
+   A step of about 1 ns across the P2E edge sometimes left the comparator's latch in its other state, so
+   the integrator took the wrong reference: 4.85 counts at slow and 0.16 V. The modulator bench now steps
+   at most 0.5 ns.
+
+Solver stops at the decisions
+   'Timestep too small' stops still come 1 to 4 ns after a clock edge, at the comparator's decisions. None
+   of abstol 1e-10, vntol 1e-5, reltol 1e-4 or 3e-4, trtol 7, trap, KLU, pivrel, itl4 of 60 or 100, rshunt,
+   the default gmin, or a 2 ns or 0.5 ns maximum step removed them; reltol 1e-4 stopped sooner.
+
+Kickback neutralisation
+   Cross-coupled 4 um dummy devices cut the kick at slow from 2.1 to 0.07 mV, but two of four tt runs
+   then stopped in the solver; 1.3 um MIM neutralising caps stopped the run at 15 ns. Both were removed,
+   and the kick stays at up to 3.2 mV peak, 0.24 to 1.44 mV 6 ns after the decision.
+
+Compensation fault with the new OTA
+   With the new cascodes, deleting the compensation capacitors still leaves 57 to 63 degrees, so that
+   slip no longer fails the margin row. The planted fault now wires them to the fold nodes instead of the
+   outputs, which gives 43.5 to 48.4 degrees.
+
 Whole circuit
 -------------
 
