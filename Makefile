@@ -4,8 +4,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIG := signoff/emetrim.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS := rf_switch limiter mixer lpf
 
-.PHONY: all setup netlists demo test check swap-check clean
+.PHONY: all setup netlists layout demo test check swap-check crossings mismatch mismatch-quick clean
 
 all: netlists
 
@@ -25,14 +27,32 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $< || { rm -f $@; exit 1; }
 	@test -s $@
 
-demo: setup netlists
+# The drawn core and the schematic it is checked against. Magic writes no EXTBlock over rppd, so a KLayout
+# step adds it. The schematic drops the estimated wire loads, which the drawing replaces.
+layout: build/gds/det_core.gds build/lvs/det_core.spice
+
+build/gds/det_core.gds: layout/det_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f build/gds/det_core_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/det_core.tcl < /dev/null > build/gds/det_core.log 2>&1
+	@if grep -E "^Error|can't read|invalid command|wrong # args" build/gds/det_core.log; then exit 1; fi
+	@test -s build/gds/det_core_magic.gds
+	python3 layout/extblock.py build/gds/det_core_magic.gds $@
+
+build/lvs/det_core.spice: spice/det_core.spice $(patsubst %,build/xschem/%.spice,$(CORE_CELLS))
+	@mkdir -p $(@D)
+	{ cat spice/det_core.spice; for cell in $(CORE_CELLS); do \
+	    sed -e '/cparasitic/d' -e '/^\.end$$/d' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$$cell.spice; \
+	done; } > $@
+
+demo: setup netlists layout
 	signoff sim $(CONFIG) chain --corner tt
 
 test: setup netlists
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/, whole; only SIGNOFF PASS is signed off.
-check: test
+check: test layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -45,6 +65,31 @@ swap-check: netlists
 	git ls-files | tar -cf - -T - | tar -xf - -C build/swap
 	cd build/swap && patch -p1 < tests/faults/swap_tap_test.patch && $(MAKE) netlists
 	cd build/swap && signoff sim $(CONFIG) chain --corner tt | tee ../swap_check.txt
+
+# Studies outside CI; their results are recorded in doc/datasheet.rst. Each crossing runs every
+# block's shortest bench at the crossing's own temperature.
+CROSSINGS := ss_hot:125 ff_hot_low:125 ff_cold_high:-40 ss_bcs:-40 ff_wcs:125
+
+crossings: setup netlists
+	@mkdir -p build/studies
+	@for crossing in $(CROSSINGS); do corner=$${crossing%%:*}; temp=$${crossing##*:}; \
+	    signoff sim signoff/studies/crossings.toml limiter integrator_loop tap_load --corner $$corner --at temp=$$temp \
+	        --out build/studies/crossings_$$corner | tee build/studies/crossings_$$corner.txt; \
+	    signoff sim signoff/studies/crossings.toml modulator --corner $$corner --at vin=0.01 \
+	        --out build/studies/crossings_modulator_$$corner | tee -a build/studies/crossings_$$corner.txt; \
+	done
+
+# Ten fixed-seed samples at tt. The calibration bench takes about 80 CPU-minutes a sample, so the
+# quick benches have their own target.
+mismatch: setup netlists
+	@mkdir -p build/studies
+	signoff sim signoff/studies/mismatch.toml calibration limiter tap_load --corner tt --samples 10 \
+	    --out build/studies/mismatch | tee build/studies/mismatch.txt
+
+mismatch-quick: setup netlists
+	@mkdir -p build/studies
+	signoff sim signoff/studies/mismatch.toml limiter tap_load --corner tt --samples 10 \
+	    --out build/studies/mismatch_quick | tee build/studies/mismatch_quick.txt
 
 clean:
 	rm -rf build

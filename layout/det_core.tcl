@@ -1,0 +1,1094 @@
+# Detector core layout from the kit's Magic device generators (run by make layout)
+
+if {![info exists out]} {set out build/gds/det_core_magic.gds}
+if {![info exists top]} {set top det_core}
+
+# Drawing primitives
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+set widths {m1 0.2 m2 0.3 m3 0.3 m4 0.3 m5 0.3 m6 2.0}
+
+# A manhattan path, horizontal first where a step turns
+proc wire {layer args} {
+    global widths
+    set width [dict get $widths $layer]
+    if {[llength $args] % 2} {set width [lindex $args 0]; set args [lrange $args 1 end]}
+    set h [expr {$width / 2.0}]
+    lassign $args x y
+    foreach {nx ny} [lrange $args 2 end] {
+        foreach {x1 y1 x2 y2} [list $x $y $nx $y $nx $y $nx $ny] {
+            if {$x1 == $x2 && $y1 == $y2 && ($nx != $x || $ny != $y)} continue
+            rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+                [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+        }
+        set x $nx
+        set y $ny
+    }
+}
+
+# Stacked vias from metal $from up to metal $to. The pads meet the area rules unless a narrower one is asked
+# for where a wire of the same net continues the pad.
+proc via {x y from to {pad 0.42}} {
+    for {set level $from} {$level < $to} {incr level} {
+        set upper [expr {$level + 1}]
+        if {$level < 5} {
+            square via$level $x $y 0.3
+            if {$level > 1} {square m$level $x $y $pad}
+            if {$upper < $to || $upper > 2} {square m$upper $x $y $pad}
+        } else {
+            square m5 $x $y 1.2
+            square via5 $x $y 0.9
+            square m6 $x $y 1.8
+        }
+    }
+}
+
+# A via1 on a gate contact, kept short in y to hold the gate's spacing to the diffusion contacts
+proc gate_via {x y} {
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+}
+
+# A substrate (psd) or n-well (nsd) tap ring on the given outline, with metal1 over its contacts
+proc tapring {kind x1 y1 x2 y2} {
+    set contact [expr {$kind eq "psd" ? "psc" : "nsc"}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y1 $x2 $y2] {
+        rect $kind [expr {$a - 0.07}] [expr {$b - 0.07}] [expr {$c + 0.07}] [expr {$d + 0.07}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.3}] $x1 [expr {$y2 - 0.3}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.3}] $y2 [expr {$x2 - 0.3}] $y1 $x2 $y2] {
+        rect $contact $a $b $c $d
+    }
+}
+
+proc label_at {name layer x y} {
+    box values $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+# Devices
+
+array set made {}
+
+proc device {name kind x y params {flip ""}} {
+    global made
+    set key [list $kind {*}$params]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$kind {*}$params]
+    }
+    box values 0 0 0 0
+    if {$flip eq ""} {
+        getcell $made($key) child 0 0 parent $x $y
+    } else {
+        getcell $made($key) child 0 0 parent $x $y $flip
+    }
+    identify $name
+}
+
+# Where a generated cell's label lies in the top cell
+proc at {name label} {
+    findlabel $name/$label
+    lrange [box values] 0 1
+}
+
+# A transistor from the kit's generator with its own guard ring. Drains are strapped on metal2 on the gate's
+# side of the centre line and sources on the other, and each terminal runs out on metal2 to the side given in
+# $sides. A device under 1 um wide has room for one via a stripe, so its drain and source must leave on
+# opposite sides. Gates are joined on the generator's gate bar. An nMOS ring reaches VSS through the
+# substrate unless B is listed.
+set strap_gap 0.3
+array set ends {}
+
+proc mos {name kind w l nf x y {sides {D left S left G left}} {flip ""}} {
+    global strap_gap ends
+    set params [list w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+    if {$nf == 1} {lappend params set_y_to_guard 1.2}
+    if {$w < 0.4} {lappend params set_x_to_guard 1.0}
+    device $name $kind $x $y $params $flip
+    lassign [at $name [expr {$nf == 1 ? "D" : "D0"}]] x0 yc
+    lassign [at $name [expr {$nf == 1 ? "S" : "S1"}]] x1
+    lassign [at $name B] bx by
+    set pitch [expr {$x1 - $x0}]
+    set d [expr {$w < 1.0 ? 0.0 : ($flip eq "v" ? -$strap_gap : $strap_gap)}]
+    set lo [expr {min($x0, $x0 + $nf * $pitch)}]
+    set hi [expr {max($x0, $x0 + $nf * $pitch)}]
+    set half [expr {abs($by - $yc)}]
+    if {$kind eq "sg13_lv_pmos" && ![dict exists $sides B]} {dict set sides B [dict get $sides G]}
+    foreach terminal {D S} parity {0 1} offset [list $d [expr {-$d}]] {
+        if {![dict exists $sides $terminal]} continue
+        set ys [expr {$yc + $offset}]
+        for {set i $parity} {$i <= $nf} {incr i 2} {
+            set sx [expr {$x0 + $i * $pitch}]
+            if {$w < 0.4} {
+                # A channel narrower than a contact leaves small contact pads between the gate's two
+                # contact bars, so the via is kept flat and its pad grows outwards.
+                set out [expr {($i ? 1 : -1) * ($pitch > 0 ? 1 : -1)}]
+                rect m1 [expr {$sx - 0.15 * $out}] [expr {$ys - 0.11}] [expr {$sx + 0.5 * $out}] [expr {$ys + 0.11}]
+                rect m1 [expr {$sx + 0.2 * $out}] [expr {$ys - 0.25}] [expr {$sx + 0.5 * $out}] [expr {$ys + 0.25}]
+                gate_via $sx $ys
+            } else {
+                via $sx $ys 1 2
+            }
+        }
+        if {$d != 0} {wire m2 $lo $ys $hi $ys}
+        set side [dict get $sides $terminal]
+        set reach [expr {$side eq "left" ? $lo - $half - 0.8 : $hi + $half + 0.8}]
+        set start [expr {$side eq "left" ? $lo : $hi}]
+        if {$d == 0} {set start [expr {$x0 + $parity * $pitch}]}
+        wire m2 $start $ys $reach $ys
+        set ends($name,$terminal) [list $reach $ys]
+    }
+    foreach terminal {G B} point [list [at $name G] [list $bx $by]] {
+        if {![dict exists $sides $terminal]} continue
+        lassign $point px py
+        set side [dict get $sides $terminal]
+        set reach [expr {$side eq "left" ? $lo - $half - 0.8 : $hi + $half + 0.8}]
+        if {$terminal eq "G" && $nf == 1} {
+            # A single gate's contact is too small alone; both are lengthened outwards and the via sits on
+            # the extension, clear of the drain and source vias.
+            foreach gy [list $py [expr {2 * $yc - $py}]] {
+                set sign [expr {$gy > $yc ? 1 : -1}]
+                rect m1 [expr {$px - 0.15}] [expr {$gy - 0.08 * $sign}] [expr {$px + 0.15}] [expr {$gy + 0.45 * $sign}]
+            }
+            set py [expr {$py + ($py > $yc ? 0.3 : -0.3)}]
+            gate_via $px $py
+        } elseif {$terminal eq "G"} {
+            gate_via $px $py
+        } else {
+            # The ring is tapped just outside itself, clear of the stripes' ends.
+            set out [expr {$py > $yc ? 1 : -1}]
+            rect m1 [expr {$px - 0.15}] $py [expr {$px + 0.15}] [expr {$py + 0.5 * $out}]
+            set py [expr {$py + 0.35 * $out}]
+            via $px $py 1 2
+        }
+        wire m2 $px $py $reach $py
+        set ends($name,$terminal) [list $reach $py]
+    }
+}
+
+# A row of fingers from one generated device, for matched sets, placed by its first stripe at x. Each
+# stripe's net rises on metal2 to its metal3 track above the row; gates are contacted below, on a metal2 or
+# metal3 bus each, and a dummy's gate at either end is tied to the net of its outer stripe. A track or bus
+# named in $left runs out to the x given there and steps down to a metal2 branch point.
+proc fingers {name w l stripes gates x y tracks buses left} {
+    global ends
+    set nf [llength $gates]
+    set params [list w $w l $l nf $nf guard 0 conn_gates 0 viasrc 0 viadrn 0 viagate 0]
+    device $name sg13_lv_nmos $x $y $params v
+    lassign [at $name D0] x0 yc
+    if {abs($x0 - $x) > 0.001} {
+        # The row is placed by its first stripe.
+        select cell $name
+        delete
+        device $name sg13_lv_nmos [expr {2 * $x - $x0}] $y $params v
+        lassign [at $name D0] x0 yc
+    }
+    set pitch [expr {[lindex [at $name S1] 0] - $x0}]
+    set last [expr {$x0 + $nf * $pitch}]
+    lassign [at $name G0] gx gy
+    tapring psd [expr {$x0 - 1.5}] [expr {$gy - 1.2}] [expr {$last + 1.5}] [expr {2 * $yc - $gy + 1.2}]
+    set i 0
+    foreach net $stripes {
+        set sx [expr {$x0 + $i * $pitch}]
+        set ty [expr {$yc + [dict get $tracks $net]}]
+        via $sx $yc 1 2
+        wire m2 $sx $yc $sx $ty
+        via $sx $ty 2 3 0.3
+        incr i
+    }
+    set i 0
+    foreach net $gates {
+        lassign [at $name G$i] gx gy
+        gate_via $gx $gy
+        rect m1 [expr {$gx - 0.15}] [expr {$gy - 0.32}] [expr {$gx + 0.15}] [expr {$gy + 0.08}]
+        rect m1 [expr {$gx - 0.15}] [expr {2 * $yc - $gy - 0.08}] [expr {$gx + 0.15}] [expr {2 * $yc - $gy + 0.32}]
+        if {[dict exists $buses $net]} {
+            lassign [dict get $buses $net] layer dy
+            set by [expr {$yc - $dy}]
+            if {$layer eq "m2"} {
+                wire m2 $gx $gy $gx $by
+            } else {
+                rect m2 [expr {$gx - 0.15}] [expr {$gy - 0.35}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
+                square via2 $gx $gy 0.3
+                wire m3 $gx $gy $gx $by
+            }
+            dict lappend reached $net $gx
+        } else {
+            set side [expr {$i == 0 ? $x0 - 0.8 : $last + 0.8}]
+            set ty [expr {$yc + [dict get $tracks $net]}]
+            wire m2 $gx $gy $side $gy $side $ty
+            via $side $ty 2 3
+        }
+        incr i
+    }
+    dict for {net dy} $tracks {
+        set ty [expr {$yc + $dy}]
+        set from [expr {[dict exists $left $net] ? [dict get $left $net] : $x0 - 0.8}]
+        wire m3 $from $ty [expr {$last + 0.8}] $ty
+        if {[dict exists $left $net]} {
+            via $from $ty 2 3
+            set ends($name,$net) [list $from $ty]
+        }
+    }
+    dict for {net bus} $buses {
+        lassign $bus layer dy
+        set by [expr {$yc - $dy}]
+        set gates_x [dict get $reached $net]
+        set from [expr {[dict exists $left $net] ? [dict get $left $net] : [tcl::mathfunc::min {*}$gates_x]}]
+        wire $layer $from $by [tcl::mathfunc::max {*}$gates_x] $by
+        if {[dict exists $left $net]} {
+            if {$layer eq "m3"} {via $from $by 2 3}
+            set ends($name,$net) [list $from $by]
+        }
+    }
+    return [list $x0 $last $yc]
+}
+
+proc end {name terminal} {
+    global ends
+    return $ends($name,$terminal)
+}
+
+# A vertical trunk on metal $level+1 at x, joining branches on metal $level that end at the given points.
+# Each column of devices has its trunks on one side, so no branch crosses another of the same metal.
+proc trunk {x level args} {
+    set ys {}
+    foreach point $args {
+        lassign $point px py
+        if {$px != $x} {wire m$level $px $py $x $py}
+        via $x $py $level [expr {$level + 1}]
+        lappend ys $py
+    }
+    wire m[expr {$level + 1}] $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]
+}
+
+# An rppd cell's terminal taken out on metal2 to the given height, past its guard ring
+proc rise {name label y} {
+    lassign [at $name $label] px py
+    wire m2 $px $py $px $y
+    return [list $px $y]
+}
+
+# Tie both ends of each dummy in a resistor cell to its guard ring, so that it drops out of the netlist
+proc dummies {name args} {
+    foreach k $args {
+        set up [expr {[lindex [at $name R1_$k] 1] > [lindex [at $name R2_$k] 1] ? 0.8 : -0.8}]
+        foreach end {R1 R2} step [list $up [expr {-$up}]] {
+            lassign [at $name ${end}_$k] px py
+            rect m1 [expr {$px - 0.15}] $py [expr {$px + 0.15}] [expr {$py + $step}]
+            square m2 $px $py 0.42
+        }
+    }
+}
+
+# Filter: 7.8 kOhm a side, 2 x 2.5 pF across the outputs, 1 pF a side to ground
+#
+# The across-the-outputs capacitors are four 29 um units in one column (two make one 41 um capacitor), top
+# plates to OUTP, OUTN, OUTN, OUTP from the bottom, so both outputs see the same bottom-plate load. OUTN runs
+# on the left of the column and OUTP on the right, each on Metal5 and TopMetal1 together.
+set lpf_sizes {
+    r      {w 1 l 30 nx 4 bar 0}
+    across {w 29 l 29}
+    ground {w 26 l 26}
+}
+
+proc lpf {x y} {
+    global lpf_sizes
+    set cx [expr {$x + 40}]
+    set rx [expr {$x + 6}]
+    set ry [expr {$y + 95}]
+
+    # resistors, with a dummy on each side
+    device lpf_r rppd $rx $ry [dict get $lpf_sizes r]
+    dummies lpf_r 0 3
+    set top [expr {$ry + 17.5}]
+    foreach k {1 2} net {p n} rise {0 1.1} {
+        lassign [at lpf_r R1_$k] px py
+        wire m2 $px $py $px [expr {$top + $rise}]
+        via $px [expr {$top + $rise}] 2 4
+        set out($net) [list $px [expr {$top + $rise}]]
+        lassign [at lpf_r R2_$k] px py
+        wire m2 $px $py $px [expr {$ry - 18.5 - $rise}]
+        dict set pins in$net [list $px [expr {$ry - 18.5 - $rise}]]
+    }
+
+    # capacitor column
+    set ys {}
+    set cy [expr {$y + 14}]
+    device lpf_ccn cap_cmim $cx $cy [dict get $lpf_sizes ground]
+    set bottom $cy
+    set cy [expr {$cy + 13.6 + 2.8 + 15.1}]
+    foreach name {lpf_c1a lpf_c2a lpf_c2b lpf_c1b} {
+        device $name cap_cmim $cx $cy [dict get $lpf_sizes across]
+        lappend ys $cy
+        set cy [expr {$cy + 33}]
+    }
+    set cy [expr {$cy - 33 + 15.1 + 2.8 + 13.6}]
+    device lpf_ccp cap_cmim $cx $cy [dict get $lpf_sizes ground]
+    set topcap $cy
+    set left [expr {$cx - 19.1}]
+    set right [expr {$cx + 19.1}]
+    foreach bus [list $left $right] from [list $bottom [lindex $ys 0]] to [list [lindex $ys 3] $topcap] {
+        wire m5 3.0 $bus $from $bus $to
+        wire m6 3.0 $bus $from $bus $to
+        via $bus $from 5 6
+        via $bus $to 5 6
+    }
+    foreach cy [list $bottom {*}$ys $topcap] plate {left right left left right right} {
+        set edge [expr {$plate eq "left" ? $cx - 12.0 : $cx + 12.0}]
+        set bus [expr {$plate eq "left" ? $left : $right}]
+        set other [expr {$plate eq "left" ? $right : $left}]
+        wire m6 3.0 $edge $cy $bus $cy
+        if {$cy != $bottom && $cy != $topcap} {
+            rect m5 [expr {$plate eq "left" ? $cx + 14.8 : $cx - 14.8}] [expr {$cy - 1.5}] $other [expr {$cy + 1.5}]
+        }
+    }
+    wire m5 3.0 $cx [expr {$bottom - 12}] $cx [expr {$bottom - 16}]
+    wire m5 3.0 $cx [expr {$topcap + 12}] $cx [expr {$topcap + 16}]
+    via $cx [expr {$bottom - 16}] 1 5
+    via $cx [expr {$topcap + 16}] 1 5
+    dict set pins vss_low [list $cx [expr {$bottom - 16}] m1]
+    dict set pins vss_high [list $cx [expr {$topcap + 16}] m1]
+
+    # resistor tops to the output buses on Metal4, under the column
+    foreach net {p n} bus [list $right $left] {
+        lassign $out($net) px py
+        wire m4 $px $py $bus $py
+        via $bus $py 4 5
+    }
+    dict set pins outp [list $right [lindex $ys 1] m5]
+    dict set pins outn [list $left [lindex $ys 1] m5]
+    return $pins
+}
+
+# Mixer: four switches in a ring, the RF- divider and bypass, and the RF+ network
+#
+# The switches are halves of one ten-finger device, ordered M1 M3 M2 M4 M4 M2 M3 M1 between two dummies, so
+# every switch has its centroid in the middle. Neighbouring switches share their diffusions.
+set mixer_sizes {
+    quad    {w 1 l 0.13}
+    bypass  {w 30 l 30}
+    divider {w 0.5 l 19.2 nx 4 bar 0}
+    series  {w 1 l 1.9 bar 0}
+    shunt   {w 1 l 4.6 bar 0}
+    across  {w 7 l 7}
+}
+set quad_stripes {ifp ifp rfp ifn rfm ifp rfm ifn rfp ifp ifp}
+set quad_gates   {ifp lon lop lon lop lop lon lop lon ifp}
+
+proc mixer {x y} {
+    global mixer_sizes quad_stripes quad_gates
+    set qx [expr {$x + 27}]
+    set qy [expr {$y + 42}]
+    set trunks [dict create rfp [expr {$x + 16.5}] rfm [expr {$x + 18}] lon [expr {$x + 20}] lop [expr {$x + 20.8}]]
+    set right [expr {$x + 40}]
+
+    # switch quad
+    set tracks {ifp 2.3 ifn 3.1 rfp 3.9 rfm 4.7}
+    set left [dict create]
+    foreach net {ifp ifn rfp rfm lon lop} {dict set left $net [expr {$qx - 4.5}]}
+    lassign [fingers mix_quad {*}[dict values [dict get $mixer_sizes quad]] $quad_stripes $quad_gates \
+        [expr {$qx - 2.55}] $qy $tracks {lon {m2 2.6} lop {m3 3.4}} $left] x0 last yc
+    foreach net {ifp ifn} {
+        set ty [expr {$yc + [dict get $tracks $net]}]
+        wire m3 $last $ty $right $ty
+        dict set pins $net [list $right $ty m3]
+    }
+    foreach net {rfp rfm lon lop} {
+        lassign [end mix_quad $net] px py
+        set tx [dict get $trunks $net]
+        wire m2 $px $py $tx $py
+        via $tx $py 2 4
+        dict set level $net $py
+    }
+    foreach net {lon lop} {
+        set tx [dict get $trunks $net]
+        wire m4 $tx [dict get $level $net] $tx [expr {$y + 70}]
+        dict set pins $net [list $tx [expr {$y + 70}] m4]
+    }
+
+    # RF+ to RF- capacitor over the quad, its plates dropped onto the RF tracks
+    set lx [expr {$x + 26}]
+    set ly [expr {$y + 53.5}]
+    device mix_cl cap_cmim $lx $ly [dict get $mixer_sizes across]
+    set plate [expr {[dict get $mixer_sizes across w] / 2 + 0.6}]
+    set rfm_y [expr {$yc + [dict get $tracks rfm]}]
+    set rfp_y [expr {$yc + [dict get $tracks rfp]}]
+    wire m6 1.8 [expr {$x + 24}] $ly [expr {$x + 24}] $rfp_y
+    via [expr {$x + 24}] $rfp_y 3 6
+    rect m5 [expr {$x + 28.75}] [expr {$ly - $plate + 0.3}] [expr {$x + 29.05}] $rfm_y
+    via [expr {$x + 28.9}] $rfm_y 3 5
+
+    # RF- bypass, top plate out to the north past the bottom plate
+    set cy [expr {$y + 16}]
+    set cx [expr {$x + 18}]
+    device mix_cm cap_cmim $cx $cy [dict get $mixer_sizes bypass]
+    wire m6 3.0 $cx [expr {$cy + 10}] $cx [expr {$cy + 18}]
+    via $cx [expr {$cy + 18}] 4 6
+    wire m4 $cx [expr {$cy + 18}] $cx [dict get $level rfm]
+    rect m5 [expr {$cx - 15.3}] [expr {$cy - 1.5}] [expr {$x + 1}] [expr {$cy + 1.5}]
+    via [expr {$x + 1}] $cy 1 5
+    dict set pins vss_cap [list [expr {$x + 1}] $cy m1]
+
+    # RF- divider from the references, a dummy each side
+    set dx [expr {$x + 6}]
+    set dy [expr {$y + 50}]
+    device mix_div rppd $dx $dy [dict get $mixer_sizes divider]
+    dummies mix_div 0 3
+    set low [expr {$dy - 12}]
+    lassign [rise mix_div R2_1 $low] ax
+    lassign [rise mix_div R2_2 $low] bx
+    wire m2 $ax $low $bx $low
+    via $bx $low 2 3
+    wire m3 $bx $low [dict get $trunks rfm] $low
+    via [dict get $trunks rfm] $low 3 4
+    foreach k {1 2} net {vrefp vrefn} height {13 12.2} {
+        lassign [rise mix_div R1_$k [expr {$dy + $height}]] px py
+        via $px $py 2 3
+        wire m3 $px $py $x $py
+        dict set pins $net [list $x $py m3]
+    }
+    lassign [rise mix_div R2_0 [expr {$low - 1}]] px py
+    dict set pins vss [list $px $py m2]
+
+    # RF+ network: series resistor from RFIN, shunt to RF-
+    set rx [expr {$x + 12}]
+    device mix_ra rppd $rx [expr {$y + 54}] [dict get $mixer_sizes series]
+    device mix_rs rppd $rx [expr {$y + 44}] [dict get $mixer_sizes shunt]
+    lassign [rise mix_ra R1 [expr {$y + 59}]] px py
+    via $px $py 2 3
+    wire m3 $px $py $x $py
+    dict set pins rf [list $x $py m3]
+    lassign [rise mix_ra R2 [expr {$y + 49.5}]] ax ay
+    lassign [at mix_rs R1] bx by
+    wire m2 $ax $ay $bx $by
+    via $bx $ay 2 3
+    wire m3 $bx $ay [dict get $trunks rfp] $ay
+    via [dict get $trunks rfp] $ay 3 4
+    wire m4 [dict get $trunks rfp] $ay [dict get $trunks rfp] [dict get $level rfp]
+    lassign [rise mix_rs R2 [expr {$y + 37}]] px py
+    via $px $py 2 3
+    wire m3 $px $py [dict get $trunks rfm] $py
+    via [dict get $trunks rfm] $py 3 4
+    return $pins
+}
+
+# RF switch: arm A above the centre line and arm B mirrored below it, the RFIN divider on the line
+#
+# The coupling capacitors and the VMID bypass share one column at the left edge, TAP and TEST on their top
+# plates. Magic's MIM generator stops at 30 um a side, so each 36 um capacitor is two 25.45 um units. Each
+# arm's gate control sits in a column of its own with its trunks on the left.
+set switch_sizes {
+    coupling {w 25.45 l 25.45}
+    series   {w 6 l 0.13 nf 8}
+    shunt    {w 2.5 l 0.13 nf 1}
+    feed     {w 0.5 l 58 bar 0}
+    divider  {w 0.5 l 19.2 nx 4 bar 0}
+    tap      {w 0.5 l 9.6 bar 0}
+}
+set switch_logic {
+    A {
+        nf    sg13_lv_nmos 0.5 {D off G on S vss}
+        pf    sg13_lv_pmos 1   {D off G on S vdd}
+        nn2   sg13_lv_nmos 0.5 {D on G sel S vss}
+        nn1   sg13_lv_nmos 0.5 {D on G en_n S vss}
+        pn2   sg13_lv_pmos 2   {D on G sel S mid}
+        pn1   sg13_lv_pmos 2   {D mid G en_n S vdd}
+        ninv  sg13_lv_nmos 0.5 {D en_n G en S vss}
+        pinv  sg13_lv_pmos 1   {D en_n G en S vdd}
+    }
+    B {
+        nf    sg13_lv_nmos 0.5 {D off G on S vss}
+        pf    sg13_lv_pmos 1   {D off G on S vdd}
+        nn2   sg13_lv_nmos 0.5 {D on G sel_n S vss}
+        nn1   sg13_lv_nmos 0.5 {D on G en_n S vss}
+        pn2   sg13_lv_pmos 2   {D on G sel_n S mid}
+        pn1   sg13_lv_pmos 2   {D mid G en_n S vdd}
+        ninv  sg13_lv_nmos 0.5 {D sel_n G sel S vss}
+        pinv  sg13_lv_pmos 1   {D sel_n G sel S vdd}
+    }
+}
+
+proc switch_arm {arm x yc s} {
+    global switch_sizes switch_logic branches
+    set flip [expr {$s > 0 ? "" : "v"}]
+    set my [list apply {{yc s d} {expr {$yc + $s * $d}}} $yc $s]
+    set trunk_x [dict create en [expr {$x + 48.5}] sel_n [expr {$x + 48.5}] en_n [expr {$x + 49.3}] \
+        sel [expr {$x + 50.1}] mid [expr {$x + 50.9}] on [expr {$x + 51.7}] off [expr {$x + 52.5}] vdd [expr {$x + 53.3}]]
+
+    # coupling capacitor, two units; top plates to the pin on the left, bottom plates to the arm
+    foreach unit {1 2} d {42 70} {
+        set cy [{*}$my $d]
+        device sw_cc$arm$unit cap_cmim [expr {$x + 15}] $cy [dict get $switch_sizes coupling]
+        wire m6 3.0 [expr {$x + 4}] $cy [expr {$x - 1}] $cy
+        rect m5 [expr {$x + 27.9}] [expr {$cy - 1.5}] [expr {$x + 33}] [expr {$cy + 1.5}]
+    }
+    wire m6 3.0 [expr {$x - 1}] [{*}$my 42] [expr {$x - 1}] [{*}$my 70]
+    wire m5 3.0 [expr {$x + 31.5}] [{*}$my 42] [expr {$x + 31.5}] [{*}$my 70]
+    via [expr {$x + 31.5}] [{*}$my 42] 3 5
+
+    # series and shunt switches, and the gate feed resistor
+    mos sw_s$arm sg13_lv_nmos {*}[dict values [dict get $switch_sizes series]] [expr {$x + 37}] [{*}$my 6] \
+        {D left S right G right} $flip
+    mos sw_h$arm sg13_lv_nmos {*}[dict values [dict get $switch_sizes shunt]] [expr {$x + 37}] [{*}$my 16] \
+        {D left S right G right} $flip
+    trunk [expr {$x + 31.5}] 2 [end sw_s$arm D] [end sw_h$arm D] [list [expr {$x + 31.5}] [{*}$my 42]]
+    lappend branches(rfin) [end sw_s$arm S]
+    lappend branches(vmid) [end sw_h$arm S]
+    device sw_r$arm rppd [expr {$x + 45.5}] [{*}$my 34] [dict get $switch_sizes feed] $flip
+    lassign [at sw_r$arm R2] rx ry
+    lassign [end sw_s$arm G] gx gy
+    wire m2 $gx $gy $rx $gy $rx $ry
+    lassign [at sw_r$arm R1] rx ry
+    set logic($arm,on) [list [list [lindex [dict get $trunk_x on] 0] $ry]]
+    wire m2 $rx $ry [dict get $trunk_x on] $ry
+    set logic($arm,off) [list [end sw_h$arm G]]
+
+    # gate control: an inverter for EN or SEL, the arm's NOR and the shunt's inverter
+    set d 6
+    foreach {name kind w nets} [dict get $switch_logic $arm] {
+        set sides [expr {$w < 1 ? {D left S right G left B right} : {D left S left G left}}]
+        mos sw_$name$arm $kind $w 0.13 1 [expr {$x + 58}] [{*}$my $d] $sides $flip
+        foreach terminal {D G S} {
+            set net [dict get $nets $terminal]
+            if {$net eq "vss"} {
+                lappend branches(vss) [end sw_$name$arm $terminal]
+            } else {
+                lappend logic($arm,$net) [end sw_$name$arm $terminal]
+            }
+        }
+        if {$kind eq "sg13_lv_pmos"} {
+            lappend logic($arm,vdd) [end sw_$name$arm B]
+        } else {
+            lappend branches(vss) [end sw_$name$arm B]
+        }
+        incr d 7
+    }
+    foreach key [array names logic $arm,*] {
+        set net [lindex [split $key ,] 1]
+        if {$net in {en_n sel vdd}} {
+            lappend branches($net) {*}$logic($key)
+        } else {
+            trunk [dict get $trunk_x $net] 2 {*}$logic($key)
+        }
+    }
+    return $trunk_x
+}
+
+proc rf_switch {x y} {
+    global switch_sizes branches
+    array unset branches
+    set yc [expr {$y + 75}]
+    set trunk_x [switch_arm A $x $yc 1]
+    switch_arm B $x $yc -1
+
+    # RF-off bypass, the two middle units of the left column
+    foreach unit {1 2} d {14 -14} {
+        set cy [expr {$yc + $d}]
+        device sw_cm$unit cap_cmim [expr {$x + 15}] $cy [dict get $switch_sizes coupling]
+        wire m6 3.0 [expr {$x + 26}] $cy [expr {$x + 31}] $cy
+        rect m5 [expr {$x + 1.9}] [expr {$cy - 1.5}] [expr {$x - 0.5}] [expr {$cy + 1.5}]
+    }
+    wire m6 3.0 [expr {$x + 31}] [expr {$yc - 14}] [expr {$x + 31}] [expr {$yc + 14}]
+    via [expr {$x + 31}] $yc 2 6
+    wire m5 3.0 [expr {$x + 1}] [expr {$yc - 14}] [expr {$x + 1}] [expr {$yc + 14}]
+    set ground [expr {$yc - 2}]
+    via [expr {$x + 1}] $ground 4 5
+    wire m4 [expr {$x + 1}] $ground [expr {$x + 63}] $ground
+    via [expr {$x + 63}] $ground 3 4
+
+    # RFIN divider: VREFP and VREFN to VMID as a matched pair, VMID to RFIN
+    device sw_div rppd [expr {$x + 72}] $yc [dict get $switch_sizes divider]
+    dummies sw_div 0 3
+    set low [expr {$yc - 12}]
+    lassign [rise sw_div R2_1 $low] ax
+    lassign [rise sw_div R2_2 $low] bx
+    wire m2 $ax $low [expr {$x + 77}] $low [expr {$x + 77}] $yc
+    wire m2 [expr {$x + 31}] $yc [expr {$x + 80}] $yc
+    foreach k {1 2} net {vrefp vrefn} column {84 85.5} height {12.6 13.4} {
+        lassign [rise sw_div R1_$k [expr {$yc + $height}]] px py
+        set cx [expr {$x + $column}]
+        via $px $py 2 3
+        wire m3 $px $py $cx $py
+        via $cx $py 3 4
+        wire m4 $cx $py $cx [expr {$y + 150}]
+        dict set pins $net [list $cx [expr {$y + 150}] m4]
+    }
+    device sw_tap rppd [expr {$x + 80}] $yc [dict get $switch_sizes tap]
+    lassign [rise sw_tap R2 $yc] px py
+    lassign [rise sw_tap R1 [expr {$yc + 0.8}]] px py
+    set right [expr {$x + 88}]
+    wire m2 [expr {$x + 42}] $py $right $py
+    dict set pins rfin [list $right $py m2]
+    lappend branches(rfin) [list [expr {$x + 42}] [expr {$yc + 0.8}]]
+    lappend branches(vmid) [list [expr {$x + 43.5}] $yc]
+
+    # trunks shared by the arms
+    trunk [expr {$x + 42}] 2 {*}$branches(rfin)
+    trunk [expr {$x + 43.5}] 2 {*}$branches(vmid)
+    foreach net {en_n sel vdd} {
+        trunk [dict get $trunk_x $net] 2 {*}$branches($net)
+    }
+    trunk [expr {$x + 63}] 2 {*}$branches(vss)
+    foreach net {vdd vss} column [list [dict get $trunk_x vdd] [expr {$x + 63}]] {
+        wire m3 $column [expr {$yc - 64}] $column [expr {$yc + 64}]
+        dict set pins $net [list $column [expr {$yc + 64}] m3]
+    }
+    set en [dict get $trunk_x en]
+    wire m3 $en [expr {$yc + 40}] $en [expr {$y + 150}]
+    dict set pins en [list $en [expr {$y + 150}] m3]
+    set sel [dict get $trunk_x sel]
+    wire m3 $sel [expr {$yc - 40}] $sel $y
+    dict set pins sel [list $sel $y m3]
+    dict set pins tap [list [expr {$x - 1}] [expr {$yc + 56}] m6]
+    dict set pins test [list [expr {$x - 1}] [expr {$yc - 56}] m6]
+    return $pins
+}
+
+# Limiter: bias, three AC-coupled stages with their tails, LO drivers and the tone detector
+#
+# Each column stacks its devices bottom up with its trunks on its left; nets shared by columns cross on
+# metal4 rails above the columns. Each input pair is one row of fingers, three a side in the order ABBAAB,
+# with a dummy at each end tied to the output beside it. A mirror has one finger for each unit of the
+# schematic's m, and the three largest are split over two rows. Every entry is name, kind, sizes and nets:
+# n and p are transistors (w l nf), r a resistor (R1 top, R2 bottom), r2 two resistors between dummies, c a
+# MIM capacitor (top, bottom) and pair an input pair (a b da db tail).
+set limiter_columns {
+    bias {
+        mb0  n {w 4 l 0.5 nf 2}    {D ib G ib S vss}
+        mb1  n {w 4 l 0.5 nf 1}    {D pb G ib S vss}
+        mpb0 p {w 8 l 0.5 nf 1}    {D pb G pb S vdd}
+        mpb1 p {w 8 l 0.5 nf 2}    {D vb G pb S vdd}
+        mbd  n {w 0.35 l 0.13 nf 1} {D vb G vb S vbs}
+        rbs  r {w 1 l 15}          {R1 vbs R2 vss}
+        cb   c {w 20 l 20}         {top vb bottom vss}
+        mw   n {w 4 l 0.5 nf 2}    {D px G ib S sw}
+        rw   r {w 1 l 18}          {R1 sw R2 vss}
+        mpx  p {w 8 l 0.5 nf 1}    {D px G px S vdd}
+        mpy  p {w 8 l 0.5 nf 1}    {D xb G px S vdd}
+        mxb  n {w 4 l 0.5 nf 1}    {D xb G xb S vss}
+        mod  n {w 4 l 0.5 nf 1}    {D pd G ib S vss}
+        mpd  p {w 4 l 0.5 nf 1}    {D pd G pd S vdd}
+        mspt p {w 4 l 0.5 nf 1}    {D vtn G pd S vdd}
+        msnt n {w 4 l 0.5 nf 1}    {D vtp G ib S vss}
+        mzd  p {w 0.5 l 0.13 nf 1} {D pd G wake S vdd}
+        mzb  p {w 0.5 l 0.13 nf 1} {D pb G wake S vdd}
+        mzx  p {w 0.5 l 0.13 nf 1} {D px G wake S vdd}
+    }
+    reference {
+        rstn r {w 0.5 l 20}        {R1 vtn R2 vt}
+        rstp r {w 0.5 l 29}        {R1 vt R2 vtp}
+        mnr  n {w 0.5 l 0.13 nf 1} {D vt G vt S fr}
+        mpr  p {w 1 l 0.13 nf 1}   {D vt G vt S vdd}
+        mfr  n {w 4 l 0.13 nf 1}   {D fr G wake S vss}
+        ct   c {w 10 l 10}         {top vt bottom vss}
+        mos  n {w 1 l 0.5 nf 1}    {D sl G ib S vss}
+        mpo  p {w 1 l 0.5 nf 1}    {D sh G pd S vdd}
+        ms   n {w 4 l 0.5 nf 1}    {D sleep G ib S vss}
+        mps  p {w 0.3 l 4 nf 1}    {D sleep G vss S vdd}
+        mwn  n {w 0.5 l 0.13 nf 1} {D wake G sleep S vss}
+        mwp  p {w 1 l 0.13 nf 1}   {D wake G sleep S vdd}
+    }
+    tails {
+        mt1a n {w 4 l 0.5 nf 21}   {D t1 G ib S vss}
+        mt1b n {w 4 l 0.5 nf 21}   {D t1 G ib S vss}
+        mtx1 n {w 4 l 0.5 nf 2}    {D tx1 G ib S vss}
+        mtp1 n {w 4 l 0.5 nf 3}    {D tx1 G xb S vss}
+        mt2a n {w 4 l 0.5 nf 32}   {D t2 G ib S vss}
+        mt2b n {w 4 l 0.5 nf 32}   {D t2 G ib S vss}
+        mtx2 n {w 4 l 0.5 nf 9}    {D tx2 G ib S vss}
+        mtp2 n {w 4 l 0.5 nf 3}    {D tx2 G xb S vss}
+        mt3a n {w 4 l 0.5 nf 26}   {D t3 G ib S vss}
+        mt3b n {w 4 l 0.5 nf 25}   {D t3 G ib S vss}
+        mtx3 n {w 4 l 0.5 nf 7}    {D tx3 G ib S vss}
+    }
+    stage1 {
+        cin  c {w 17 l 17}         {top in bottom g1p}
+        rin  r {w 0.5 l 40}        {R1 g1p R2 vb}
+        m1   pair {w 1.835 l 0.13} {a g1p b vb da o1n db o1p tail t1}
+        r1   r2 {w 1 l 8.8}        {R1_1 vdd R2_1 o1p R1_2 vdd R2_2 o1n}
+        mx1p n {w 0.6 l 0.13 nf 1} {D o1p G x1p S tx1}
+        mx1n n {w 0.6 l 0.13 nf 1} {D o1n G x1n S tx1}
+        cx1p c {w 3 l 3}           {top o1n bottom x1p}
+        cx1n c {w 3 l 3}           {top o1p bottom x1n}
+        rx1  r2 {w 0.5 l 40}       {R1_1 x1p R2_1 vb R1_2 x1n R2_2 vb}
+        c1p  c {w 17 l 17}         {top o1p bottom g2p}
+        c1n  c {w 17 l 17}         {top o1n bottom g2n}
+    }
+    stage2 {
+        rg2  r2 {w 0.5 l 40}       {R1_1 g2p R2_1 vb R1_2 g2n R2_2 vb}
+        m2   pair {w 1.765 l 0.13} {a g2p b g2n da o2n db o2p tail t2}
+        r2   r2 {w 1 l 5.6}        {R1_1 vdd R2_1 o2p R1_2 vdd R2_2 o2n}
+        mx2p n {w 1.4 l 0.13 nf 1} {D o2p G x2p S tx2}
+        mx2n n {w 1.4 l 0.13 nf 1} {D o2n G x2n S tx2}
+        cx2p c {w 3 l 3}           {top o2n bottom x2p}
+        cx2n c {w 3 l 3}           {top o2p bottom x2n}
+        rx2  r2 {w 0.5 l 40}       {R1_1 x2p R2_1 vb R1_2 x2n R2_2 vb}
+        cn2p c {w 3.2 l 3.2}       {top g2p bottom o2p}
+        cn2n c {w 3.2 l 3.2}       {top g2n bottom o2n}
+        c2p  c {w 17 l 17}         {top o2p bottom g3p}
+        c2n  c {w 17 l 17}         {top o2n bottom g3n}
+    }
+    stage3 {
+        rg3  r2 {w 0.5 l 40}       {R1_1 g3p R2_1 vb R1_2 g3n R2_2 vb}
+        m3   pair {w 1.9 l 0.13}   {a g3p b g3n da o3n db o3p tail t3}
+        r3   r2 {w 1 l 7.7}        {R1_1 vdd R2_1 o3p R1_2 vdd R2_2 o3n}
+        mx3p n {w 0.8 l 0.13 nf 1} {D o3p G x3p S tx3}
+        mx3n n {w 0.8 l 0.13 nf 1} {D o3n G x3n S tx3}
+        cx3p c {w 3 l 3}           {top o3n bottom x3p}
+        cx3n c {w 3 l 3}           {top o3p bottom x3n}
+        rx3  r2 {w 0.5 l 40}       {R1_1 x3p R2_1 vb R1_2 x3n R2_2 vb}
+        cn3p c {w 2.9 l 2.9}       {top g3p bottom o3p}
+        cn3n c {w 2.9 l 2.9}       {top g3n bottom o3n}
+    }
+    tone {
+        ckp  c {w 5 l 5}           {top o3p bottom kp}
+        ckn  c {w 5 l 5}           {top o3n bottom kn}
+        rk   r2 {w 0.5 l 100}      {R1_1 kp R2_1 kb R1_2 kn R2_2 kb}
+        mkp  n {w 1 l 1 nf 1}      {D kd G kp S vss}
+        mkn  n {w 1 l 1 nf 1}      {D kd G kn S vss}
+        mkb  n {w 1 l 1 nf 1}      {D kb G kb S vss}
+        mks  p {w 1 l 2 nf 1}      {D kb G pd S vdd}
+        mkm  p {w 3 l 2 nf 1}      {D kd G pd S vdd}
+        mqn  n {w 0.3 l 0.13 nf 1} {D tone G kd S vss}
+        mqp  p {w 2 l 0.13 nf 1}   {D tone G kd S vdd}
+        msn  n {w 0.5 l 0.13 nf 1} {D quiet G tone S vss}
+        msp  p {w 1 l 0.13 nf 1}   {D quiet G tone S vdd}
+    }
+    drivers {
+        cdpn c {w 8 l 8}           {top o3n bottom apn}
+        cdpp c {w 8 l 8}           {top o3n bottom app}
+        rdp  r2 {w 0.5 l 40}       {R1_1 apn R2_1 vtn R1_2 app R2_2 vtp}
+        mn1p n {w 1.5 l 0.13 nf 1} {D p1 G apn S vss}
+        mp1p p {w 3 l 0.13 nf 1}   {D p1 G app S vdd}
+        mn2p n {w 3 l 0.13 nf 1}   {D lon G p1 S vss}
+        mp2p p {w 6 l 0.13 nf 1}   {D lon G p1 S vdd}
+        mgs  n {w 0.5 l 0.13 nf 1} {D apn G quiet S sl}
+        cdnn c {w 8 l 8}           {top o3p bottom ann}
+        cdnp c {w 8 l 8}           {top o3p bottom anp}
+        rdn  r2 {w 0.5 l 40}       {R1_1 ann R2_1 vtn R1_2 anp R2_2 vtp}
+        mn1n n {w 1.5 l 0.13 nf 1} {D n1 G ann S vss}
+        mp1n p {w 3 l 0.13 nf 1}   {D n1 G anp S vdd}
+        mn2n n {w 3 l 0.13 nf 1}   {D lop G n1 S vss}
+        mp2n p {w 6 l 0.13 nf 1}   {D lop G n1 S vdd}
+        mgo  p {w 1 l 0.13 nf 1}   {D ann G tone S sh}
+    }
+}
+
+# Branch ends by net, for the trunks
+array set net_points {}
+
+# The fingers of an input pair in the order ABBAAB, a dummy at each end tied to the drain beside it
+proc pair_fingers {a b da db tail} {
+    set stripes [list $da $da $tail $db $tail $da $tail $db $db]
+    set gates [list $da $a $b $b $a $a $b $db]
+    return [list $stripes $gates]
+}
+
+# Size of a generated cell, for stacking: {left right bottom top} about its origin
+proc extent {kind params} {
+    global made top
+    set key [list $kind {*}$params]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sg13g2::$kind {*}$params]
+    }
+    load $made($key)
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load $top
+    return [list $x1 $x2 $y1 $y2]
+}
+
+# Where an item sits in its column, and how far it reaches left and up and down
+proc item_extent {kind size} {
+    switch $kind {
+        n - p {
+            set params [list w [dict get $size w] l [dict get $size l] nf [dict get $size nf] guard 1 conn_gates 1 \
+                viasrc 0 viadrn 0 viagate 0]
+            if {[dict get $size nf] == 1} {lappend params set_y_to_guard 1.2}
+            if {[dict get $size w] < 0.4} {lappend params set_x_to_guard 1.0}
+            lassign [extent sg13_lv_[expr {$kind eq "n" ? "nmos" : "pmos"}] $params] x1 x2 y1 y2
+            return [list [expr {$x1 - 1}] $x2 [expr {$y1 - 1}] [expr {$y2 + 1}]]
+        }
+        r - r2 {
+            set params [concat $size {bar 0}]
+            if {$kind eq "r2"} {lappend params nx 4}
+            lassign [extent rppd $params] x1 x2 y1 y2
+            return [list $x1 $x2 [expr {$y1 - 1.8}] [expr {$y2 + 1.8}]]
+        }
+        c {
+            set half [expr {[dict get $size w] / 2 + 0.6}]
+            return [list [expr {-$half - 4.8}] $half [expr {-$half - 0.5}] [expr {$half + 0.5}]]
+        }
+        pair {
+            set width [expr {8 * 0.51 + 3}]
+            set w [dict get $size w]
+            return [list [expr {-$width / 2 - 0.5}] [expr {$width / 2}] [expr {-$w / 2 - 4}] [expr {$w / 2 + 3.6}]]
+        }
+    }
+}
+
+# Place one item centred at (cx, cy) and collect its branch ends; edge is the x left of which branches end
+proc place_item {name kind size nets cx cy edge} {
+    global net_points
+    switch $kind {
+        n - p {
+            set model sg13_lv_[expr {$kind eq "n" ? "nmos" : "pmos"}]
+            set narrow [expr {[dict get $size w] < 1}]
+            set sides [expr {$narrow ? {D left S right G left B left} : {D left S left G left B left}}]
+            mos $name $model [dict get $size w] [dict get $size l] [dict get $size nf] $cx $cy $sides
+            if {$narrow} {
+                # A narrow device has one via a stripe, so its source goes round over the guard ring.
+                lassign [end $name S] rx ry
+                lassign [end $name D] lx
+                lassign [extent_of $name] x1 y1 x2 y2
+                set over [expr {$y2 + 0.6}]
+                wire m2 $rx $ry $rx $over $lx $over
+                lappend net_points([dict get $nets S]) [list $lx $over]
+                dict unset nets S
+            }
+            dict set nets B [expr {$kind eq "n" ? "vss" : "vdd"}]
+            dict for {terminal net} $nets {lappend net_points($net) [end $name $terminal]}
+        }
+        r - r2 {
+            set params [concat $size {bar 0}]
+            if {$kind eq "r2"} {lappend params nx 4}
+            device $name rppd $cx $cy $params
+            lassign [extent_of $name] x1 y1 x2 y2
+            if {$kind eq "r2"} {dummies $name 0 3}
+            dict for {terminal net} $nets {
+                set up [string match R1* $terminal]
+                set k [expr {[string match *_2 $terminal] ? 1 : 0}]
+                set y [expr {$up ? $y2 + 0.6 + 0.8 * $k : $y1 - 0.6 - 0.8 * $k}]
+                lappend net_points($net) [rise $name $terminal $y]
+            }
+        }
+        c {
+            device $name cap_cmim $cx $cy $size
+            set w [dict get $size w]
+            set plate [expr {$w / 2 + 0.6}]
+            set ts [expr {$cx - $plate - 2.1}]
+            set bs [expr {$ts - 1.8}]
+            rect m6 [expr {$cx - $w / 2 + 0.4}] [expr {$cy - 0.9}] $ts [expr {$cy + 0.9}]
+            via $ts $cy 2 6
+            rect m5 [expr {$cx - $plate + 0.3}] [expr {$cy - 1.35}] $bs [expr {$cy - 1.05}]
+            via $bs [expr {$cy - 1.2}] 2 5
+            lappend net_points([dict get $nets top]) [list $ts $cy]
+            lappend net_points([dict get $nets bottom]) [list $bs [expr {$cy - 1.2}]]
+        }
+        pair {
+            dict with nets {}
+            lassign [pair_fingers $a $b $da $db $tail] stripes gates
+            set w [dict get $size w]
+            set tracks [dict create $tail [expr {$w / 2 + 0.8}] $da [expr {$w / 2 + 1.6}] $db [expr {$w / 2 + 2.4}]]
+            set buses [dict create $a [list m2 [expr {$w / 2 + 2.1}]] $b [list m3 [expr {$w / 2 + 2.9}]]]
+            set left [dict create]
+            foreach net [list $a $b $da $db $tail] {dict set left $net $edge}
+            fingers $name $w [dict get $size l] $stripes $gates [expr {$cx - 4 * 0.51}] $cy $tracks $buses $left
+            foreach net [list $a $b $da $db $tail] {lappend net_points($net) [end $name $net]}
+        }
+    }
+}
+
+proc extent_of {name} {
+    select cell $name
+    return [select bbox]
+}
+
+# A column of items from x with its trunks on the left, bottom up from y; returns its trunks and top
+proc column {prefix x y items} {
+    global net_points
+    set nets {}
+    foreach {name kind size terminals} $items {
+        foreach net [concat [dict values $terminals] [expr {$kind in {n p} ? ($kind eq "n" ? "vss" : "vdd") : {}}]] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    set trunks [dict create]
+    set k 0
+    foreach net $nets {
+        dict set trunks $net [expr {$x + 0.8 * $k}]
+        incr k
+    }
+    set edge [expr {$x + 0.8 * $k}]
+    set reach 0
+    foreach {name kind size terminals} $items {
+        lassign [item_extent $kind $size] x1
+        set reach [expr {max($reach, -$x1)}]
+    }
+    set cx [expr {$edge + 6 + $reach}]
+    set cy $y
+    foreach {name kind size terminals} $items {
+        lassign [item_extent $kind $size] x1 x2 y1 y2
+        set cy [expr {$cy - $y1}]
+        place_item $prefix$name $kind $size $terminals $cx $cy [expr {$edge + 0.5}]
+        set cy [expr {$cy + $y2 + 1}]
+    }
+    dict for {net tx} $trunks {
+        if {[info exists net_points($net)]} {
+            trunk $tx 2 {*}$net_points($net)
+            set ys [lmap point $net_points($net) {lindex $point 1}]
+            dict set trunks $net [list $tx [tcl::mathfunc::min {*}$ys]]
+            unset net_points($net)
+        }
+    }
+    set right 0
+    foreach {name kind size terminals} $items {
+        lassign [item_extent $kind $size] x1 x2
+        set right [expr {max($right, $cx + $x2)}]
+    }
+    return [list $trunks $cy $right]
+}
+
+proc limiter {x y} {
+    global limiter_columns net_points
+    array unset net_points
+    set columns {}
+    set top $y
+    set cx $x
+    dict for {name items} $limiter_columns {
+        lassign [column lim_ $cx $y $items] trunks height right
+        lappend columns $trunks
+        set top [expr {max($top, $height)}]
+        set cx [expr {$right + 5}]
+    }
+
+    # nets shared by columns on metal4 rails above them, each trunk carried up to its rail
+    set rail [expr {$top + 2}]
+    set shared {}
+    foreach trunks $columns {
+        dict for {net trunk} $trunks {dict lappend shared $net $trunk}
+    }
+    dict for {net trunks} $shared {
+        if {[llength $trunks] > 1} {
+            set xs {}
+            foreach trunk $trunks {
+                lassign $trunk tx low
+                wire m3 $tx $low $tx $rail
+                via $tx $rail 3 4
+                lappend xs $tx
+            }
+            wire m4 [tcl::mathfunc::min {*}$xs] $rail [tcl::mathfunc::max {*}$xs] $rail
+            set rail [expr {$rail + 0.8}]
+        }
+    }
+    foreach net {in lop lon ib vdd vss} {
+        lassign [lindex [dict get $shared $net] 0] tx low
+        wire m3 $tx $y $tx $low
+        dict set pins $net [list $tx $y m3]
+    }
+    return $pins
+}
+
+# Core: the switch on the left, the limiter beside it, the mixer under the LO drivers and the filter on the
+# right, all inside one substrate ring. RFIN, the references and the LO run below the limiter.
+if {[info exists block]} return
+
+cellname rename (UNNAMED) $top
+load $top
+set switch [rf_switch 0 0]
+set lim [limiter 100 80]
+lassign [dict get $lim lon] lx
+set mx [expr {$lx - 20}]
+set mix [mixer $mx 0]
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+set filter [lpf [expr {max($mx + 47.4, $x2 + 1)}] 0]
+
+proc pin {pins name} {lrange [dict get $pins $name] 0 1}
+
+# RFIN to the limiter input and the RF+ network
+lassign [pin $switch rfin] px py
+lassign [pin $lim in] lx ly
+lassign [pin $mix rf] fx fy
+wire m2 $px $py 92 $py
+via 92 $py 2 4
+wire m4 92 $py $lx $py $lx $ly
+via $lx $ly 3 4
+wire m4 92 $py 92 $fy
+via 92 $fy 3 4
+wire m3 92 $fy $fx $fy
+
+# references, from the top of the switch to the mixer's divider
+foreach net {vrefp vrefn} {
+    lassign [pin $switch $net] px py
+    lassign [pin $mix $net] fx fy
+    wire m4 $px $py $px $fy
+    via $px $fy 3 4
+    wire m3 $px $fy $fx $fy
+}
+
+# LO into the mixer's trunks; LOP steps across on metal3
+lassign [pin $lim lon] lx ly
+lassign [pin $mix lon] fx fy
+via $lx $ly 3 4
+wire m4 $lx $ly $fx $fy
+lassign [pin $lim lop] lx ly
+lassign [pin $mix lop] fx fy
+via $lx $ly 3 4
+wire m4 $lx $ly $lx 75
+via $lx 75 3 4
+wire m3 $lx 75 $fx 75
+via $fx 75 3 4
+wire m4 $fx 75 $fx $fy
+
+# IF to the filter, up each resistor's own metal2
+foreach net {ifp ifn} input {inp inn} {
+    lassign [pin $mix $net] fx fy
+    lassign [pin $filter $input] gx gy
+    wire m3 $fx $fy $gx $fy
+    via $gx $fy 2 3
+    wire m2 $gx $fy $gx $gy
+}
+
+# supply between the switch's gate control and the limiter's bias column, above the switch
+lassign [pin $switch vdd] px py
+lassign [pin $lim vdd] lx ly
+wire m3 $px $py $px 162
+via $px 162 3 4
+wire m4 $px 162 $lx 162
+via $lx 162 3 4
+
+# substrate ring and ground
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+set ring [list [expr {$x1 - 4}] [expr {$y1 - 4}] [expr {$x2 + 4}] [expr {$y2 + 4}]]
+tapring psd {*}$ring
+lassign $ring rx1 ry1 rx2 ry2
+foreach pins [list $switch $lim] {
+    lassign [pin $pins vss] px py
+    wire m3 $px $py $px [expr {$ry2 - 0.15}]
+    via $px [expr {$ry2 - 0.15}] 1 3
+}
+lassign [pin $mix vss_cap] px py
+lassign [pin $mix vss] dx dy
+wire m1 $px $dy $px [expr {$ry1 + 0.15}]
+wire m2 $dx $dy $px $dy
+via $px $dy 1 2
+foreach name {vss_low vss_high} edge [list [expr {$ry1 + 0.15}] [expr {$ry2 - 0.15}]] {
+    lassign [pin $filter $name] px py
+    wire m1 $px $py $px $edge
+}
+
+# ports
+foreach {name pins key} [list TAP $switch tap TEST $switch test SEL $switch sel EN $switch en IB $lim ib \
+        VREFP $switch vrefp VREFN $switch vrefn VDD $switch vdd OUTP $filter outp OUTN $filter outn] {
+    lassign [dict get $pins $key] px py layer
+    label_at $name $layer $px $py
+}
+label_at VSS m1 [expr {$rx1 + 0.15}] [expr {($ry1 + $ry2) / 2.0}]
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
