@@ -314,3 +314,44 @@ Charge term from R Cint / T alone
    of 1.1 uV, and the shifted repeat then moved by at most 4 uV at tt. The bench now fits both terms over
    all of its tones at each corner and refuses a fit whose integrator term is not within a factor of two
    of R Cint / T.
+
+Layout of the detector core
+---------------------------
+
+Extracted core has no gain
+   The drawn core passes DRC and LVS, but simulated after extraction it reads 0.001 to 0.006 V/V. The
+   limiter's schematic carries 1 to 5 fF of estimated wire on each RF node, while the drawn columns put
+   44 to 48 fF on o1p/o1n, 52 to 56 fF on o2p/o2n, 123 to 130 fF on o3p/o3n, 60 to 69 fF on the coupled
+   gates and 30 to 38 fF on LOP/LON. Stage 1's swing falls from 0.28 to 0.04 V, the tone detector reads
+   no tone and parks the LO. With the limiter's extracted wiring scaled to 0.15 times (6 to 20 fF a node)
+   the LO swings rail to rail again, and the schematic still works with five times its wire loads but not
+   with ten. The limiter needs both a design for 15 to 20 fF on its stage outputs and about 30 fF on the
+   LO, and a compact row layout of its RF path; until then the macro's benches simulate the schematic.
+
+Capacitor generator limit
+   Magic's MIM generator draws at most 30 um a side, so the 36 um switch capacitors are two 25.45 um units
+   and the 41 um filter capacitors two 29 um units each.
+
+Metal5 over a MIM
+   Metal5 painted over the MIM area in the parent cell made Magic lose the capacitor (the mixer bypass
+   disappeared from the extraction). Straps now start between the MIM edge and the plate edge.
+
+Vias on rppd terminals
+   Magic's rppd cell already has via1 and metal2 on its terminals, and an extra via1 broke V1.b. The wires
+   now land on the existing metal2.
+
+Split gates and gate contacts
+   Fingers with separate gates failed M1.d at their gate contacts, and with bottom contacts only the
+   generator's ring broke pSD.j. These devices have no generator ring, a tap ring of their own and gate
+   contacts lengthened outward. On single-finger devices and on the 0.3/4 um pMOS with its dogbone
+   contacts, a via on the gate contact broke metal1 spacing or shorted gate to source when the notch was
+   filled; a flat via on an outward pad fixed both.
+
+Two routing shorts
+   The VMID via stack sat at the height of the VSS metal4 line, and a guard-ring tap crossed the RF-
+   divider join, which shorted rfm to VSS. Both were moved.
+
+Script pitfalls
+   A Tcl procedure named join replaced Tcl's own and broke Magic's scripts, and select cell does not set
+   the box (select bbox does), which sent resistor wires to the wrong heights and merged nets into the
+   supplies.
