@@ -16,6 +16,10 @@ Emetrim whole circuit: supply ramp, then the tone at the tap against a tone-off 
 * supply, bias current and reference ramp up together
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ibias vdd ibias pwl(0 0 {ramp} 20u)
+* bias pin capacitance and the source's output resistance; an ideal current source alone
+* into the bias diode stopped runs with 'timestep too small' at node ibias
+cpin ibias 0 1p
+rpin ibias 0 100meg
 vrefp vrefp 0 pwl(0 0 {ramp} 0.3)
 vrefn vrefn 0 pwl(0 0 {ramp} 0.1)
 

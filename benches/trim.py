@@ -40,6 +40,10 @@ DECK = """* trim search, codes {codes}
 * modulator's loop stuck at slow
 vdd vdd 0 pwl(0 0 200n {{vdd}})
 ibias vdd ibias pwl(0 0 200n 20u)
+* bias pin capacitance and the source's output resistance; an ideal current source alone
+* into the bias diode stopped runs with 'timestep too small' at node ibias
+cpin ibias 0 1p
+rpin ibias 0 100meg
 vrefp vrefp 0 pwl(0 0 200n 0.3)
 vrefn vrefn 0 pwl(0 0 200n 0.1)
 vclock clock_source 0 pulse(0 {{vdd}} {delay} 100p 100p {half} {period})
