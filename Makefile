@@ -51,12 +51,17 @@ demo: setup netlists layout
 test: setup netlists
 	python3 -m pytest -q tests
 
-# Every configuration in signoff/, whole; only SIGNOFF PASS is signed off.
+# Every configuration in signoff/, whole and side by side, each log printed when all are done; only
+# SIGNOFF PASS is signed off.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	    signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/check
+	@status=0; pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; exit $$status
 
 # A copy with TAP and TEST swapped at the core must fail chain_gain. Too long for CI, so it is
 # run by hand and its result kept in doc/design_review.rst.
