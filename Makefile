@@ -84,7 +84,7 @@ crossings: setup netlists
 	        --out build/studies/crossings_modulator_$$corner | tee -a build/studies/crossings_$$corner.txt; \
 	done
 
-# Ten fixed-seed samples at tt. The calibration bench takes about 80 CPU-minutes a sample, so the
+# Ten fixed-seed samples at tt. The calibration bench takes 60 to 90 CPU-minutes a sample, so the
 # quick benches have their own target.
 mismatch: setup netlists
 	@mkdir -p build/studies

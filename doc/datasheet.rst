@@ -11,22 +11,32 @@ Operation
 The tone reaches the core through one of two identical arms of ``rf_switch`` (TAP when SEL is low, TEST when it
 is high). Each arm is a 2 pF coupling capacitor, a 48 um series switch whose gate is fed through 30 kOhm so that
 it follows the tone, and a weak shunt switch that returns the off arm to a bypassed 0.20 V node. RFIN sits at
-0.20 V, the mean of VREFP and VREFN.
+0.20 V, the mean of VREFP and VREFN, through a 10 kOhm divider, so it settles within about 0.2 us of power-up.
 
-From RFIN the tone goes two ways. The limiter (three CML stages and a CMOS inverter a side) makes a rail-to-rail
-square copy of it, the LO. The mixer's RF+ port takes the tone through a 0.5 kOhm / 1.2 kOhm divider
-re-biased to 0.20 V, and its RF- port is AC-grounded at 0.20 V. The four ring switches, driven by the LO,
-multiply the tone by its own sign, so the IF output is a full-wave rectified copy whose mean is
+From RFIN the tone goes two ways. The limiter (three CML stages with AC-coupled cross pairs and AC coupling
+between stages, then two CMOS inverters a side) makes a rail-to-rail square copy of it, the LO. With no tone,
+small offset currents into the drivers' inputs hold LOP at VDD and LON at VSS, so the ring's DC path, the trim
+step and the offset are defined; a tone detector on the third stage switches those currents off while a tone
+is present. The mixer's RF+ port takes the tone through a 0.5 kOhm / 1.2 kOhm divider with a 75 fF lag
+capacitor, re-biased to 0.20 V, and its RF- port is AC-grounded at 0.20 V. The four ring switches, driven by
+the LO, multiply the tone by its own sign, so the IF output is a full-wave rectified copy whose mean is
 ``Vout = Gconv * A + Voff`` with ``Gconv = (2/pi) * k * cos(phi)`` and the ring's losses, where k is the
 divider's attenuation and phi the phase of the LO against the tone at the ring.
 
-The filter ``lpf`` (7.8 kOhm and 10 pF a side, 2 MHz) removes the 4.8 GHz products. The trim DAC steers up to
-31 units of about 7 nA between the two filter outputs. With the tone off that moves the offset by about
-0.5 mV a code at tt in the nominal sample, but the step hangs on the DC path through the mixer, which the LO
-drivers' tone-off bias sets (see the design review, DR-6). The modulator samples the filtered output on one 0.25 pF capacitor a side, which then takes VREFP or
-VREFN in the integrating phase, so the filter sees no mean current. A folded-cascode OTA with a
-switched-capacitor CMFB integrates onto 0.5 pF, and a StrongARM comparator clocked at the end of the
-integrating phase gives DOUT. Full scale is VREFP - VREFN = 0.2 V.
+The filter ``lpf`` (7.8 kOhm a side and 5 pF across the outputs, 2 MHz) removes the 4.8 GHz products. Its
+common mode sees only 1 pF a side, so it follows the RF bias within a few tens of ns. The trim DAC steers 31
+units of about 27 nA between the two filter outputs, which moves the offset by about 0.5 mV a code around the
+18 kOhm loop through the filter, the ring and the RF+ divider. The modulator samples the filtered output on one
+0.25 pF capacitor a side, which then takes VREFP or VREFN in the integrating phase, so the filter sees no mean
+current. A folded-cascode OTA with a switched-capacitor CMFB integrates onto 0.5 pF, and a StrongARM comparator
+clocked at the end of the integrating phase gives DOUT. Full scale is VREFP - VREFN = 0.2 V.
+
+The detector core (switch, limiter, mixer, filter) is drawn by ``layout/det_core.tcl`` in 487 x 362 um, with
+mirrored switch arms, the mixer's four switches common-centroid in one ten-finger row with dummies,
+interdigitated limiter pairs, and matched filter resistors and capacitors.
+
+.. image:: det_core_layout.png
+   :width: 600
 
 Calibration
 -----------
@@ -37,7 +47,10 @@ and 186 mV are applied through TEST, and with R1 and R2 the readings at those le
     G = (R2 - R1) / 86 mV        O = R1 - G * 100 mV        A = (R - O) / G
 
 A reading R of the tap then gives the amplitude A. The ``calibration`` bench makes exactly this calculation on
-the filtered output (``model/calibration.py``), and reads 50, 120 and 250 mV tones through TAP.
+the filtered output (``model/calibration.py``), and reads 50, 120 and 250 mV tones through TAP. Each tone is
+its own run from power-up, held 1.3 us before its window, and read over 16 to 20 whole clock cycles chosen so
+that the integrator ends near its start. The charge that the sampling capacitor took, and the charge the
+filter's own capacitance gained, are added back with terms fitted over all tones' windows.
 
 Ports
 -----
@@ -62,37 +75,85 @@ The decimator (READING, VALID, RST_N) is not built yet.
 Figures
 -------
 
-All figures are from the schematic (transistors, estimated wire loads, no layout), from signoff runs of
-every bench at every corner: the first whole ``signoff run signoff/emetrim.toml``, and ``signoff sim`` runs of
-the calibration and trim benches after their last change. CI repeats all of them. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C,
-passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs); the limiter and integrator rows also ran at the
-other temperature end of each corner, given after the slash.
+Every figure is from the schematic (transistors, estimated wire loads) unless it says extracted. "CI" is the
+clean-clone ``.ci/run`` of commit c9ba8f6; "cal" is ``signoff sim signoff/emetrim.toml calibration`` of the
+same sources; "core" is ``signoff run signoff/det_core.toml`` of the same commit in a clean clone. Corners
+are tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs);
+the limiter and integrator rows also ran at the other temperature end of each corner, given after the slash.
 
-========================================= ============== ============== ============== ===============
-Figure                                    tt             slow           fast           Specification
-========================================= ============== ============== ============== ===============
-Whole circuit, conversion gain at 120 mV  0.414 V/V      0.238 V/V      0.350 V/V      0.15 to 0.6
-Whole circuit, count error at 120 mV      0.002          0.106          0.007          at most 2
-Whole circuit, count error at 250 mV      0.001                                        at most 2
-Supply current, 120 mV tone               1.91 mA        1.48 mA        2.35 mA        at most 2.6 (tt)
-Core conversion gain at 100 mV            0.425 V/V    0.501 V/V      0.349 V/V      0.15 to 0.6
-Calibrated read error, worst tap tone     0.77 dB     7.39 dB        0.22 dB        at most 0.4
-Limiting loss, -40 / 125 C                1.04 / 3.41 dB 1.20 / 3.57 dB 0.99 / 3.96 dB at most 0.2
-Limiter gain at 2.4 GHz, -40 / 125 C      27.5 / 22.1 dB 26.8 / 21.5 dB 27.1 / 21.4 dB
-Phi at the mixer, 250 mV, -40 / 125 C     4.4 / 11.5     -38.5 / -25.4  36.0 / 35.3
-Limiter current, -40 / 125 C              1.59 / 1.69 mA 1.29 / 1.34 mA 1.86 / 2.00 mA
-OTA phase margin, -40 / 125 C             67.3 / 59.9    68.8 / 62.1    62.5 / 56.9    at least 55
-CMFB phase margin, -40 / 125 C            79.1 / 82.3    86.4 / 83.5    80.4 / 81.9    at least 45
-OTA DC gain, -40 / 125 C                  66.2 / 60.3 dB 65.2 / 57.0 dB 66.7 / 61.3 dB
-Modulator count error, worst finished run 0.02           4.0            0.05           at most 2
-Tap capacitance (stretch)                 151 fF         152 fF         150 fF         at most 150
-Off-arm isolation at 2.4 GHz              41.7 dB        40.5 dB        41.7 dB
-========================================= ============== ============== ============== ===============
+========================================== ================ ================ ================ ===============
+Figure (run)                               tt               slow             fast             Specification
+========================================== ================ ================ ================ ===============
+Whole circuit, gain at 120 mV (CI)         0.317 V/V        0.0082 V/V       0.303 V/V        0.15 to 0.6
+Whole circuit, count error at 120 mV (CI)  0.0010           0.0023           0.0027           at most 2
+Whole circuit, count error at 250 mV (CI)  0.0071                                             at most 2
+Supply current, 120 mV tone (CI)           2.33 mA          2.00 mA          2.82 mA          at most 2.6 (tt)
+Conversion gain at 100 mV (cal)            0.307      -0.045 V/V       0.307    0.15 to 0.6
+Calibrated read error, worst tone (cal)    0.86       4.18 dB          0.66     at most 0.4
+Reading moved by a 4-cycle shift (cal)     2.1 uV     189 uV           6.7 uV
+Core gain at 100 mV, extracted (core)      0.0021 V/V       0.0059 V/V       0.0011 V/V       0.15 to 0.6
+Limiting loss, -40 / 125 C (CI)            1.45 / 3.78 dB   1.58 / 4.33 dB   1.65 / 3.88 dB   at most 0.2
+Limiter gain at 2.4 GHz, -40 / 125 C (CI)  28.0 / 21.8 dB   25.4 / 19.3 dB   29.2 / 22.6 dB
+AM-PM, 50 to 250 mV, -40 / 125 C (CI)      36.5 / 36.6 deg  51.7 / 43.0 deg  23.1 / 26.2 deg
+Phi at the mixer, -40 / 125 C (CI)         9.1 / 13.2 deg   -38.8 / -25.5    39.6 / 38.4
+LO high / low at 50 mV, -40 C (CI)         1.245 / -0.025 V 1.146 / -0.047 V 1.349 / -0.015 V
+Tone-off LON / LOP, -40 C (CI)             0.000 / 1.200 V  0.003 / 1.080 V  0.006 / 1.320 V
+Limiter current, -40 / 125 C (CI)          1.97 / 2.15 mA   1.75 / 1.89 mA   2.25 / 2.47 mA
+OTA margin, lower phase, -40 / 125 C (CI)  69.8 / 67.0 deg  71.8 / 68.1 deg  67.8 / 65.9 deg  at least 55
+CMFB margin, -40 / 125 C (CI)              79.2 / 81.6 deg  83.0 / 83.0 deg  80.1 / 81.0 deg  at least 45
+OTA DC gain, -40 / 125 C (CI)              64.2 / 58.6 dB   63.5 / 55.5 dB   64.5 / 59.0 dB
+Modulator count error, worst (CI)          0.073            0.150            1.11 (3 of 4)    at most 2
+Comparator decision at 1 mV (CI)           0.57 ns          1.69 ns          0.36 ns
+Kickback, peak (CI)                        0.18 to 3.19 mV  1.07 to 2.33 mV  0.06 to 1.70 mV
+Trim step (CI)                             0.39 to 0.60 mV  0.34 to 0.67 mV  0.35 to 1.07 mV
+Offset at mid-scale, before trim (CI)      -0.62 to 0.97 mV -0.52 to 1.72 mV -10.8 to 1.88 mV
+Offset after trim (CI)                     0.04 to 0.28 mV  0.02 to 0.23 mV  0.06 to 0.35 mV
+Residual offset after trim (CI)            0.47 LSB (6/10)  0.42 LSB (8/10)  0.57 LSB (5/10)  at most 1 LSB
+Tap capacitance (stretch, CI)              113 fF           114 fF           107 fF           at most 150
+========================================== ================ ================ ================ ===============
 
-The modulator row counts only the runs that finished: seven of its twelve runs stop in ngspice with
-'timestep too small' at a P1 edge. The residual offset after trim is not given as a figure of the part,
-because most trim searches stop on an unsettled tone-off state (see the design review, DR-6).
+A figure that names "k of n" counts only the runs that finished; the others stopped in ngspice with
+'timestep too small' at a comparator decision, and at fast four trim samples read a falling step from code 15
+to 16 because the comparator there clears some of its decisions. The offsets before and after trim are those
+of the mismatch samples whose search finished. At slow the whole macro, started from a supply ramp, does not
+detect: its limiter's LO does not switch the ring properly there, although the limiter bench, which starts
+from an operating point, limits at slow. That is open (see ``signoff/pending``).
 
 Noise is not given yet. It will be an estimate from ``.noise`` plus kT/C, since ngspice has no periodic noise
-analysis and its devices are silent in a transient; it belongs to the model, which is not built yet. Offsets
-before and after trim are given by the ``trim`` bench per mismatch sample (see the design review, DR-6).
+analysis and its devices are silent in a transient; it belongs to the model, which is not built yet.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench at the crossings of the specification's ranges, at the
+crossing's own temperature (``signoff/studies/crossings.toml``).
+
+=============================== ============= ============= ============= ============= =============
+Figure                          ss 1.08 V     ff 1.08 V     ff 1.32 V     ss, bcs       ff, wcs
+                                125 C         125 C         -40 C         -40 C         125 C
+=============================== ============= ============= ============= ============= =============
+Limiting loss                   4.33 dB       4.84 dB       1.65 dB       2.27 dB       2.97 dB
+Limiter gain at 2.4 GHz         19.3 dB       19.2 dB       29.2 dB       25.3 dB       23.5 dB
+AM-PM, 50 to 250 mV             43.0 deg      28.6 deg      23.1 deg      25.7 deg      47.8 deg
+Phi at the mixer                -25.5 deg     26.6 deg      39.6 deg      -26.7 deg     25.2 deg
+LO duty-cycle cost at 50 mV     0.84 dB       0.007 dB      0.007 dB      0.071 dB      0.004 dB
+Worst mixer crest margin        -0.034 V      0.080 V       0.149 V       -0.147 V      0.354 V
+OTA margin, lower phase         68.1 deg      65.8 deg      67.8 deg      69.8 deg      69.2 deg
+CMFB margin                     83.0 deg      82.7 deg      80.1 deg      82.4 deg      81.2 deg
+OTA DC gain                     55.5 dB       56.1 dB       64.5 dB       64.2 dB       55.7 dB
+Tap capacitance                 116 fF        110 fF        106 fF        128 fF        115 fF
+Modulator count error, 0.01 V   0.015         0.24          0.98          stopped       4.31
+=============================== ============= ============= ============= ============= =============
+
+The modulator misses its row at ff with wcs passives and stops in ngspice at ss with bcs passives, the
+limiter's static-state offset costs 0.84 dB of LO duty at ss and 125 C, and the mixer's crest margin is
+negative at ss with bcs passives. None of these is mended yet; they are listed in ``signoff/pending``.
+
+Mismatch
+--------
+
+``make mismatch-quick`` ran the limiter and tap_load benches over ten fixed-seed samples at tt
+(``signoff/studies/mismatch.toml``). The LO duty-cycle cost of the limiter's offset at 50 mV is 0 to
+0.061 dB in nine samples and 0.243 dB in one, against the 0.05 dB of the error budget, and the tap arm's gain
+to RFIN differs from the test arm's by -0.0033 to +0.0033 dB. The calibration over the same ten samples
+(``make mismatch``) takes 60 to 90 CPU-minutes a sample and was not run.

@@ -355,3 +355,12 @@ Script pitfalls
    A Tcl procedure named join replaced Tcl's own and broke Magic's scripts, and select cell does not set
    the box (select bbox does), which sent resistor wires to the wrong heights and merged nets into the
    supplies.
+
+Whole macro does not detect at slow
+   In the calibration and chain benches at slow, which ramp the supply and start the tone 2 ns after the
+   ramp, 100 mV through the test arm reads 4.5 mV below the tone-off level and 120 mV at the tap gives
+   0.0082 V/V, while the IF common mode moves by about 7 mV with the tone. The limiter bench at slow,
+   which starts from an operating point, limits and swings the LO rail to rail. So the new limiter's LO
+   does not come up properly from a supply ramp at ss, -40 C and 1.08 V (the split-gate bias, the
+   tone detector and the rest-state currents all settle through 21 kOhm); it is not traced yet. The first
+   cut's limiter read 0.238 V/V there.
