@@ -92,7 +92,8 @@ unless it says extracted.
      - Shunts return to a bypassed 0.20 V node; RFIN's bias divider settles in about 110 ns.
      - ``calibration`` bench, RFIN's DC over the first clock cycle of each tap tone after SEL moves: 197.9, 199.1 and 199.5 mV at tt, 199.2, 199.8 and 200.8 mV at fast, and 189.5, 193.6 and 199.1 mV at slow,
        where RFIN is still recovering from the SEL change (about 13 mV of channel charge, with a time
-       constant that is longer when cold).
+       constant that is longer when cold). The revised calibration bench holds SEL fixed in each run, so
+       no bench now changes SEL with the macro running; this case is open.
 
 Review of the first cut
 -----------------------
