@@ -30,6 +30,8 @@ def fitted_terms(runs, start, period, starts, shortest, longest):
     (R / T)(Cint dVint + C dVout) / N below it. R here includes the ring's on-resistance, which is why
     the terms are fitted, not computed. A run whose pattern alternates barely moves either change, so
     the runs are fitted together."""
+    if not runs:
+        raise MeasureError("no run to fit the charge terms over")
     levels, changes, means = [], [], []
     for index, (time, vout, vint) in enumerate(runs):
         for offset in range(starts):
@@ -39,7 +41,7 @@ def fitted_terms(runs, start, period, starts, shortest, longest):
                 changes.append((integrator, output))
                 means.append(mean)
     matrix = np.column_stack([np.eye(len(runs))[levels], np.array(changes)])
-    if len(runs) < 1 or np.linalg.matrix_rank(matrix) < len(runs) + 2:
+    if np.linalg.matrix_rank(matrix) < len(runs) + 2:
         raise MeasureError("the windows' integrator and output changes do not vary independently, so the charge terms cannot be fitted")
     solution, *_ = np.linalg.lstsq(matrix, np.array(means), rcond=None)
     residual = float(np.sqrt(np.mean((matrix @ solution - np.array(means)) ** 2)))

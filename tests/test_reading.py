@@ -47,6 +47,11 @@ def test_the_terms_are_not_swapped():
     assert output_term == pytest.approx(2.0, rel=1e-4)
 
 
+def test_no_run_cannot_be_fitted():
+    with pytest.raises(MeasureError):
+        fitted_terms([], 0, PERIOD, SHIFT + 1, 16, 20)
+
+
 def test_windows_that_do_not_move_cannot_be_fitted():
     time = np.linspace(0, 30 * PERIOD, 30 * 40 + 1)
     flat = np.full_like(time, 0.02)
