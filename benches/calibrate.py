@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 from calibration import CalibrationError, solve, worst_error_db  # noqa: E402
+from decks import core_include  # noqa: E402
 from reading import charge_term, fitted_terms, settled_reading  # noqa: E402
 from waves import MeasureError, cycle_means, read_columns, read_settings  # noqa: E402
 
@@ -40,7 +41,7 @@ TONES = {
 DECK = """* calibration run, {name}: {level} V at {port}
 .include {header}
 .include {netlist}
-.include {root}/spice/det_core.spice
+{core}
 .include {root}/spice/modulator.spice
 .include {root}/spice/emetrim.spice
 .option method=gear
@@ -117,6 +118,7 @@ def deck(name, header, netlist, vdd, cint):
     stop = WINDOW_START + (SHIFT + LONGEST + 1) * PERIOD
     return DECK.format(name=name, port=port, idle="tap" if port == "test" else "test", level=f"{level:g}",
                        select="vdd" if port == "test" else "0", header=header, netlist=netlist, root=ROOT,
+                       core=core_include(netlist),
                        vdd="{vdd}", ramp=f"{RAMP:.6g}", tone_on=f"{RAMP + 2e-9:.6g}", clock_delay=f"{CLOCK_DELAY:.6g}",
                        half=f"{PERIOD / 2 - 100e-12:.6g}", period=f"{PERIOD:.6g}", cint_w=cint[0], cint_l=cint[1],
                        step=f"{(RF_STEP if level else OFF_STEP):.6g}", stop=f"{stop:.6g}")

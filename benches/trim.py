@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+from decks import core_include  # noqa: E402
 from offset import effective_input  # noqa: E402
 from waves import MeasureError, cycle_means, read_columns  # noqa: E402
 
@@ -31,7 +32,7 @@ TOP_CODE = 31
 DECK = """* trim search, codes {codes}
 .include {header}
 .include {netlist}
-.include {root}/spice/det_core.spice
+{core}
 .include {root}/spice/modulator.spice
 .include {root}/spice/emetrim.spice
 .option method=gear itl4=100
@@ -93,6 +94,7 @@ def bit_sources(codes, switches, vdd):
 def deck(codes, name, header, netlist, vdd):
     switches, windows, stop = schedule(codes)
     return DECK.format(codes=" ".join(map(str, codes)), name=name, header=header, netlist=netlist, root=ROOT,
+                       core=core_include(netlist),
                        bits=bit_sources(codes, switches, vdd), stop=f"{stop:.6g}", delay=f"{CLOCK_DELAY:.6g}",
                        half=f"{PERIOD / 2 - 100e-12:.6g}", period=f"{PERIOD:.6g}")
 

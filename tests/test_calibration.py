@@ -98,14 +98,16 @@ def test_integrating_cap_is_read_from_the_netlist(tmp_path):
         integrating_cap_size(tmp_path / "other.spice")
 
 
-def test_each_deck_drives_its_own_port():
-    cal = deck("cal_high", "h.spice", "n.spice", 1.2, ("18.3u", "18.3u"))
+def test_each_deck_drives_its_own_port(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt limiter IN LOP LON IB VDD VSS\n.ends\n")
+    cal = deck("cal_high", "h.spice", netlist, 1.2, ("18.3u", "18.3u"))
     assert "rsource tone_source test 50" in cal and "ridle tap 0 50" in cal and "rsel vdd sel 1k" in cal
     assert "{vdd} 0.186)" not in cal and "0.186)" in cal
-    tap = deck("tap_1", "h.spice", "n.spice", 1.2, ("18.3u", "18.3u"))
+    tap = deck("tap_1", "h.spice", netlist, 1.2, ("18.3u", "18.3u"))
     assert "rsource tone_source tap 50" in tap and "ridle test 0 50" in tap and "rsel 0 sel 1k" in tap
     assert ".tran 4.167e-11" in tap
-    assert ".tran 2.5e-10" in deck("off", "h.spice", "n.spice", 1.2, ("18.3u", "18.3u"))
+    assert ".tran 2.5e-10" in deck("off", "h.spice", netlist, 1.2, ("18.3u", "18.3u"))
 
 
 def write_tone(folder, name, vin, garble=False):

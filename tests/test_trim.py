@@ -39,8 +39,10 @@ def test_windows_follow_the_code_changes():
         assert window + CYCLES * PERIOD == pytest.approx(following)
 
 
-def test_deck_steps_the_code_bits():
-    text = deck([15, 16], "middle", "h.spice", "n.spice", 1.2)
+def test_deck_steps_the_code_bits(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt limiter IN LOP LON IB VDD VSS\n.ends\n")
+    text = deck([15, 16], "middle", "h.spice", netlist, 1.2)
     bits = {int(bit): points for bit, points in re.findall(r"vbit(\d) t\d 0 pwl\(([^)]*)\)", text)}
     switch = schedule([15, 16])[0][1]
     # 15 = 01111 and 16 = 10000: every bit changes at the switch
