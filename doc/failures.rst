@@ -364,3 +364,15 @@ Whole macro does not detect at slow
    does not come up properly from a supply ramp at ss, -40 C and 1.08 V (the split-gate bias, the
    tone detector and the rest-state currents all settle through 21 kOhm); it is not traced yet. The first
    cut's limiter read 0.238 V/V there.
+
+The macro does not detect at slow although its LO switches
+----------------------------------------------------------
+
+A private whole-macro run at slow from the supply ramp (100 mV at the test port) showed the LO switching from
+rail to rail (-0.06 to 1.16 V). The failure is the LO's phase, not its level: the limiter and drivers delay
+the LO by 523 ps in the limiter bench and 545 ps in the macro, so phi is about -63 degrees in the bench and
+about -82 degrees in the macro, where cos(phi) leaves almost nothing. The tone-on IF offset (about -10 mV
+with the 50 mV tap tone) then sets the sign of the reading. At 100 mV phi is -7.6 / -62.6 / +29.3 degrees at
+tt, slow and fast (-40 C), so the spread over corners, about 90 degrees, comes from the MOS chain's delay of
+more than one RF period. Not fixed. Re-centring the RF+ network alone costs k, and a three-stage npn13G2
+chain simulated for comparison moved its phase by only 5 degrees over the same corners.
