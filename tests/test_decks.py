@@ -1,6 +1,7 @@
 import pytest
 
 from decks import ROOT, core_include
+from waves import MeasureError
 
 
 def test_the_schematic_cells_take_the_core_level(tmp_path):
@@ -22,5 +23,5 @@ def test_a_cell_named_like_the_core_is_not_the_core(tmp_path):
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(MeasureError):
         core_include(tmp_path / "absent.spice")
