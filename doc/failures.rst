@@ -376,3 +376,57 @@ with the 50 mV tap tone) then sets the sign of the reading. At 100 mV phi is -7.
 tt, slow and fast (-40 C), so the spread over corners, about 90 degrees, comes from the MOS chain's delay of
 more than one RF period. Not fixed. Re-centring the RF+ network alone costs k, and a three-stage npn13G2
 chain simulated for comparison moved its phase by only 5 degrees over the same corners.
+
+npn13G2 limiter
+---------------
+
+HBT stages with two inverters a side
+   Three npn13G2 stages (200, 200 and 300 uA from IB, 1.49 / 1.49 / 1.2 kOhm loads, bases at VDD - 40 mV
+   through 10 kOhm) lagged about 92 degrees at every corner, so the two CMOS inverters behind them carried
+   the whole 110 ps of spread. Gain was 23.1 to 35.7 dB, the loss up to 1.29 dB and the LO low only 0.44 V
+   at slow and -40 C. One split-gate inverter a line, 40 kOhm base resistors and the coupling caps moved to
+   the bases replaced them.
+
+Constant tails and a fixed base bias
+   The gain of a bipolar stage goes as its load drop over VT, so it fell about 7 dB from -40 to 125 C.
+   Raising the drop to 0.29 V forward-biased the base-collector junction by 0.77 V on a 250 mV tone, and
+   the 250 mV fundamental fell below the 50 mV one. Stages 1 and 2 now take PTAT tails from an npn Widlar
+   cell, and the bases follow VBE, which frees headroom hot.
+
+One inverter with the old RF+ network
+   phi ran from -94 to -49 degrees and the core read -0.145 V/V at slow. The inverter lags 57 degrees at
+   slow and -40 C against 14 at fast and 125 C, because the third stage swings only about 0.16 V each way
+   at 1.08 V before its base-collector junction conducts. A three-section RC lag in the RF+ path took back
+   part of it. Three sections reach about 97 degrees only at k = 0.33 to 0.43, so k of at least 0.5 holds
+   the lag near 67 degrees, and the ladder takes 1.7 dB off RFIN, which raised the loss at slow and 125 C
+   from 0.20 to 0.50 dB.
+
+Rest currents with one inverter
+   The 2.5 uA rest currents into 21 kOhm (52 mV) that set the rest state through two inverters leave LOP
+   at 0.43 to 0.72 V through one. At 10 uA the lines reached the rails except at slow and -40 C, but there
+   the tone detector did not release the currents with a 50 mV tone, which cost 1.14 dB of LO duty.
+
+Wider tails at slow
+   8 um tail units and a PTAT share in stage 3 gave no gain at slow (33.2 and 30.6 dB). There the wcs HBT
+   and resistor time constants set the gain, not the tail headroom.
+
+Rest offsets through the gate bias resistors
+   With one inverter a line, PTAT currents into both gates of each driver (9 to 15 uA) and a one-shot that
+   shorted the gate pairs reached the rails with the tone off. The unequal shifts loaded the replica trip
+   point through its 22 kOhm source, so vt moved 18 mV and vtn 48 mV, and with the 21 kOhm and 100 fF
+   settling this was still moving in the measuring window (0.76 dB of LO duty at slow and -40 C). The gate
+   nodes are now left alone and the rest state gates each driver's supply side (a footer under LOP's nMOS,
+   a header over LON's pMOS).
+
+Footer and header size
+   At 4 times the driver the series resistance cost up to 4.5 degrees of phi and 0.44 dB of duty at fast
+   and 125 C. At 16 times the footer's leakage pulled LOP 0.11 V low with the tone off there. Eight times
+   with small ties that park the open node is kept.
+
+Detector output inverter at fast and 125 C
+   The detector's output node rests at 0.83 V of 1.32 V there, next to the trip point of a 0.3 um nMOS
+   inverter, so `tone` sat at 0.38 V and half-opened the footer with no tone. The nMOS is 1 um wide now.
+
+PTAT split bias for the pMOS gates
+   It centred the LO duty hot (0.03 to 0.06 dB) but dropped the LO high at slow and -40 C to 0.865 V, 1.44
+   dB of duty. A half-PTAT mix still cost 0.44 dB there. Not kept.
