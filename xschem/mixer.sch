@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Mixer: divider and lag section into RF+, RF- bypassed at 0.2 V, four-switch ring} -400 -460 0 0 0.3 0.3 {}
-T {LON drives the RF+ to IFP switch. The LO lags RF+ at the slow corner and leads it at the fast one, by about the same amount once CL lags RF+ by 20 degrees, so the phase stays within 40 degrees at every corner.} -400 -420 0 0 0.2 0.2 {}
+T {Mixer: three-section RC lag into RF+, RF- bypassed at 0.2 V, four-switch ring} -400 -460 0 0 0.3 0.3 {}
+T {LON drives the RF+ to IFP switch. The ladder lags RF+ by about 67 degrees at k near 0.55, and its lag grows with wcs passives, so it takes back part of the extra LO delay at the slow corner.} -400 -420 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=RF}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=LOP}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=LON}
@@ -25,18 +25,31 @@ C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CM model=cap_cmim w=30e-6 l=30e-6 m=1
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=rfm}
 C {lab_pin.sym} 520 30 0 0 {name=l6 lab=VSS}
 T {1.4 pF, RF- at AC ground} 540 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RA w=1u l=1.9u model=rppd body=VSS b=0 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=RF}
-C {lab_pin.sym} 780 30 0 0 {name=l8 lab=rfp}
-T {0.5k series arm, low impedance keeps switch and wire capacitance from adding lag} 800 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RS w=1u l=4.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 780 720 0 0 {name=RA1 w=2u l=0.5u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 690 0 0 {name=l101 lab=RF}
+C {lab_pin.sym} 780 750 0 0 {name=l102 lab=rfa}
+T {100 ohm, impedance rises 1.5x a section so each loads the last lightly} 800 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 720 0 0 {name=CA1 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 690 0 0 {name=l103 lab=rfa}
+C {lab_pin.sym} 1040 750 0 0 {name=l104 lab=VSS}
+T {about 200 fF, 22 degrees a section} 1060 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 720 0 0 {name=RA2 w=2u l=0.88u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 690 0 0 {name=l105 lab=rfa}
+C {lab_pin.sym} 1300 750 0 0 {name=l106 lab=rfb}
+C {sg13g2_pr/cap_cmim.sym} 1560 720 0 0 {name=CA2 model=cap_cmim w=9.4e-6 l=9.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 690 0 0 {name=l107 lab=rfb}
+C {lab_pin.sym} 1560 750 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1820 720 0 0 {name=RA3 w=2u l=1.46u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 690 0 0 {name=l109 lab=rfb}
+C {lab_pin.sym} 1820 750 0 0 {name=l110 lab=rfp}
+C {sg13g2_pr/cap_cmim.sym} 2080 720 0 0 {name=CL model=cap_cmim w=7.7e-6 l=7.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 690 0 0 {name=l111 lab=rfp}
+C {lab_pin.sym} 2080 750 0 0 {name=l112 lab=VSS}
+T {last section, switch and wire capacitance included} 2100 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1040 0 0 0 {name=RS w=1u l=30.7u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=rfp}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=rfm}
-T {1.2k re-biases RF+ to RF-, and k is 0.57 to 0.61 with CL and the filter load} 1060 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CL model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l35 lab=rfp}
-C {lab_pin.sym} 1300 30 0 0 {name=l36 lab=rfm}
-T {75 fF to AC ground, 20 degrees of lag with the 0.4k source of RF+} 1320 -70 0 0 0.2 0.2 {}
+T {8k re-biases RF+ to RF-, and k is 0.52 to 0.63 with the ladder and the filter load} 1060 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l11 lab=rfp}
 C {lab_pin.sym} -20 240 0 0 {name=l12 lab=LON}
@@ -70,3 +83,9 @@ C {lab_pin.sym} 520 510 0 0 {name=l32 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 780 480 0 0 {name=CW_IFN model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 780 450 0 0 {name=l33 lab=IFN}
 C {lab_pin.sym} 780 510 0 0 {name=l34 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1040 480 0 0 {name=CW_rfa model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 450 0 0 {name=l200 lab=rfa}
+C {lab_pin.sym} 1040 510 0 0 {name=l201 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1300 480 0 0 {name=CW_rfb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 450 0 0 {name=l202 lab=rfb}
+C {lab_pin.sym} 1300 510 0 0 {name=l203 lab=VSS}
