@@ -94,11 +94,11 @@ C {lab_pin.sym} 540 1170 0 0 {name=l51 lab=t1}
 C {lab_pin.sym} 500 1200 0 0 {name=l52 lab=tb}
 C {lab_pin.sym} 540 1230 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 540 1200 0 0 {name=l54 lab=VSS}
-T {440 uA at 27 C, rises with T} 530 1130 0 0 0.2 0.2 {}
+T {44 units, about 0.4 mA at 27 C, rises with T} 530 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 1200 0 0 {name=R1P w=1u l=3.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1170 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 780 1230 0 0 {name=l56 lab=o1p}
-T {1.0k, 0.22 V drop at 27 C} 790 1130 0 0 0.2 0.2 {}
+T {1.0k, 0.2 V drop at 27 C} 790 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1200 0 0 {name=R1N w=1u l=3.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1170 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1040 1230 0 0 {name=l58 lab=o1n}
@@ -147,11 +147,11 @@ C {lab_pin.sym} 540 1790 0 0 {name=l83 lab=t2}
 C {lab_pin.sym} 500 1820 0 0 {name=l84 lab=tb}
 C {lab_pin.sym} 540 1850 0 0 {name=l85 lab=VSS}
 C {lab_pin.sym} 540 1820 0 0 {name=l86 lab=VSS}
-T {440 uA at 27 C, rises with T} 530 1750 0 0 0.2 0.2 {}
+T {44 units, about 0.4 mA at 27 C, rises with T} 530 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 1820 0 0 {name=R2P w=1u l=3.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1790 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 780 1850 0 0 {name=l88 lab=o2p}
-T {1.0k, 0.22 V drop at 27 C} 790 1750 0 0 0.2 0.2 {}
+T {1.0k, 0.2 V drop at 27 C} 790 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 1820 0 0 {name=R2N w=1u l=3.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1790 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1040 1850 0 0 {name=l90 lab=o2n}
@@ -185,16 +185,16 @@ C {lab_pin.sym} 540 2170 0 0 {name=l107 lab=t3}
 C {lab_pin.sym} 500 2200 0 0 {name=l108 lab=IB}
 C {lab_pin.sym} 540 2230 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 540 2200 0 0 {name=l110 lab=VSS}
-T {440 uA at 27 C, fixed} 530 2130 0 0 0.2 0.2 {}
+T {44 units, about 0.4 mA at 27 C, fixed} 530 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 2200 0 0 {name=R3P w=1u l=3.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 780 2170 0 0 {name=l111 lab=VDD}
 C {lab_pin.sym} 780 2230 0 0 {name=l112 lab=o3p}
-T {1.0k, 0.22 V drop at 27 C} 790 2130 0 0 0.2 0.2 {}
+T {1.0k, 0.2 V drop at 27 C} 790 2130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1040 2200 0 0 {name=R3N w=1u l=3.6u model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 2170 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1040 2230 0 0 {name=l114 lab=o3n}
 T {LO drivers} -400 2440 0 0 0.3 0.3 {}
-T {Each inverter has its nMOS and pMOS gates coupled separately and biased apart around the replica trip point. LON is fed from o3n, which puts the LO about -65 degrees from RF+ at tt.} -400 2480 0 0 0.2 0.2 {}
+T {Each inverter has its nMOS and pMOS gates coupled separately and biased apart around the replica trip point. LON is fed from o3n. The chain and inverter lag the input by about 90 degrees at tt, and the RF+ ladder in the mixer takes most of that out.} -400 2480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2620 0 0 {name=CDPN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2590 0 0 {name=l115 lab=o3n}
 C {lab_pin.sym} 0 2650 0 0 {name=l116 lab=apn}
