@@ -216,7 +216,7 @@ C {lab_pin.sym} 1060 2650 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 1060 2620 0 0 {name=l126 lab=VSS}
 T {one inverter, drives two mixer gates and 5 fF} 1050 2550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2620 0 0 {name=MPP l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 2590 0 0 {name=l127 lab=VDD}
+C {lab_pin.sym} 1320 2590 0 0 {name=l127 lab=hp}
 C {lab_pin.sym} 1280 2620 0 0 {name=l128 lab=app}
 C {lab_pin.sym} 1320 2650 0 0 {name=l129 lab=LON}
 C {lab_pin.sym} 1320 2620 0 0 {name=l130 lab=VDD}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 2340 2650 0 0 {name=l138 lab=vtp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2860 0 0 {name=MNN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2830 0 0 {name=l139 lab=LOP}
 C {lab_pin.sym} -20 2860 0 0 {name=l140 lab=ann}
-C {lab_pin.sym} 20 2890 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 20 2890 0 0 {name=l141 lab=fn}
 C {lab_pin.sym} 20 2860 0 0 {name=l142 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2860 0 0 {name=MPN l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2830 0 0 {name=l143 lab=VDD}
@@ -288,26 +288,29 @@ C {lab_pin.sym} 2320 3240 0 0 {name=l178 lab=IB}
 C {lab_pin.sym} 2360 3270 0 0 {name=l179 lab=VSS}
 C {lab_pin.sym} 2360 3240 0 0 {name=l180 lab=VSS}
 T {rest state} -400 3480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3620 0 0 {name=MOS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3590 0 0 {name=l181 lab=sl}
-C {lab_pin.sym} -20 3620 0 0 {name=l182 lab=IB}
+T {With the tone off the footer and header open, so LOP is held at VDD and LON at VSS by the driver's other device while the gate bias stays put. The small ties keep the open device's drain from leaking through its driver.} -400 3520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3620 0 0 {name=MFN l=0.13u w=4u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3590 0 0 {name=l181 lab=fn}
+C {lab_pin.sym} -20 3620 0 0 {name=l182 lab=tone}
 C {lab_pin.sym} 20 3650 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 20 3620 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 3620 0 0 {name=MGS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 3590 0 0 {name=l185 lab=ann}
+T {8x the driver, little series loss} 10 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3620 0 0 {name=MHP l=0.13u w=8u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3590 0 0 {name=l185 lab=VDD}
 C {lab_pin.sym} 240 3620 0 0 {name=l186 lab=quiet}
-C {lab_pin.sym} 280 3650 0 0 {name=l187 lab=sl}
-C {lab_pin.sym} 280 3620 0 0 {name=l188 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 3620 0 0 {name=MPO l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3650 0 0 {name=l187 lab=hp}
+C {lab_pin.sym} 280 3620 0 0 {name=l188 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3620 0 0 {name=MTF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 3590 0 0 {name=l189 lab=VDD}
-C {lab_pin.sym} 500 3620 0 0 {name=l190 lab=pd}
-C {lab_pin.sym} 540 3650 0 0 {name=l191 lab=sh}
+C {lab_pin.sym} 500 3620 0 0 {name=l190 lab=tone}
+C {lab_pin.sym} 540 3650 0 0 {name=l191 lab=fn}
 C {lab_pin.sym} 540 3620 0 0 {name=l192 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 3620 0 0 {name=MGO l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 3590 0 0 {name=l193 lab=sh}
-C {lab_pin.sym} 760 3620 0 0 {name=l194 lab=tone}
-C {lab_pin.sym} 800 3650 0 0 {name=l195 lab=apn}
-C {lab_pin.sym} 800 3620 0 0 {name=l196 lab=VDD}
+T {tie} 530 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3620 0 0 {name=MTH l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3590 0 0 {name=l193 lab=hp}
+C {lab_pin.sym} 760 3620 0 0 {name=l194 lab=quiet}
+C {lab_pin.sym} 800 3650 0 0 {name=l195 lab=VSS}
+C {lab_pin.sym} 800 3620 0 0 {name=l196 lab=VSS}
 T {tone detector} -400 3860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 4000 0 0 {name=CKP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 3970 0 0 {name=l197 lab=o3p}
@@ -346,7 +349,7 @@ C {lab_pin.sym} 2100 3970 0 0 {name=l221 lab=VDD}
 C {lab_pin.sym} 2060 4000 0 0 {name=l222 lab=pd}
 C {lab_pin.sym} 2100 4030 0 0 {name=l223 lab=kd}
 C {lab_pin.sym} 2100 4000 0 0 {name=l224 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 4000 0 0 {name=MQN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 4000 0 0 {name=MQN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2360 3970 0 0 {name=l225 lab=tone}
 C {lab_pin.sym} 2320 4000 0 0 {name=l226 lab=kd}
 C {lab_pin.sym} 2360 4030 0 0 {name=l227 lab=VSS}
@@ -356,12 +359,12 @@ C {lab_pin.sym} 20 4210 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} -20 4240 0 0 {name=l230 lab=kd}
 C {lab_pin.sym} 20 4270 0 0 {name=l231 lab=tone}
 C {lab_pin.sym} 20 4240 0 0 {name=l232 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 4240 0 0 {name=MSN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 4240 0 0 {name=MSN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 4210 0 0 {name=l233 lab=quiet}
 C {lab_pin.sym} 240 4240 0 0 {name=l234 lab=tone}
 C {lab_pin.sym} 280 4270 0 0 {name=l235 lab=VSS}
 C {lab_pin.sym} 280 4240 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 4240 0 0 {name=MSP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 4240 0 0 {name=MSP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 4210 0 0 {name=l237 lab=VDD}
 C {lab_pin.sym} 500 4240 0 0 {name=l238 lab=tone}
 C {lab_pin.sym} 540 4270 0 0 {name=l239 lab=quiet}
@@ -469,5 +472,11 @@ C {sg13g2_pr/cap_cpara.sym} 1040 5480 0 0 {name=CP_CDNN model=cparasitic C=0.6f 
 C {lab_pin.sym} 1040 5450 0 0 {name=l309 lab=ann}
 C {lab_pin.sym} 1040 5510 0 0 {name=l310 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 5480 0 0 {name=CP_CDNP model=cparasitic C=0.6f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1560 5480 0 0 {name=CW_fn model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 5450 0 0 {name=l313 lab=fn}
+C {lab_pin.sym} 1560 5510 0 0 {name=l314 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1820 5480 0 0 {name=CW_hp model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1820 5450 0 0 {name=l315 lab=hp}
+C {lab_pin.sym} 1820 5510 0 0 {name=l316 lab=VSS}
 C {lab_pin.sym} 1300 5450 0 0 {name=l311 lab=anp}
 C {lab_pin.sym} 1300 5510 0 0 {name=l312 lab=VSS}
