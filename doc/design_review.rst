@@ -264,3 +264,57 @@ Cases of a second review of the plan
      - major
      - ``integrator_loop`` in both phases, each row taking the lower margin; OTA cascodes shortened.
      - As DR-12.
+
+Review of the npn13G2 limiter
+-----------------------------
+
+The limiter's three CML stages were changed from sg13_lv pairs to npn13G2 pairs, because the MOS chain's
+delay spread the LO phase by about 90 degrees over the corners and its gain fell by 5 dB for 3 fF of wiring
+a node. The change was reviewed from the specification and the plan alone, with the reviewer's own decks at
+tt, slow, fast and the two hot crossings. The results column gives the limiter bench (``signoff sim
+signoff/emetrim.toml limiter``, schematic, the design as merged) at tt, slow and fast, -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 42
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - HB-1
+     - AM-PM over 2 degrees: 6.5 degrees at slow in the reviewer's deck, mostly from stage 1, whose
+       base-collector junction is forward-biased by 0.55 V on a 250 mV tone.
+     - major
+     - Bases follow VBE through 40 kOhm, so stage 1 keeps out of saturation; loads of 1 kOhm.
+     - AM-PM 0.54 / 1.50 (tt), 1.35 / 1.06 (slow), 2.24 / 3.00 degrees (fast) at -40 / 125 C. Over 2
+       degrees at fast.
+   * - HB-2
+     - Three stages of the proposed sizes cannot reach 35 dB at 125 C (the product of I R / 2 VT is
+       33.7 dB there); 25.2 to 32.8 dB measured with real loads.
+     - major
+     - PTAT tails for stages 1 and 2 from an npn Widlar cell and the VBE-tracking base bias, which frees
+       headroom hot. A fourth stage was not taken, since the specification names three.
+     - Gain 38.1 / 35.3 (tt), 34.6 / 31.8 (slow), 40.7 / 37.6 dB (fast). ``limiter_full`` -0.17 / -0.11,
+       -0.02 / 0.51, -0.28 / -0.43 dB: met at five of six points, 0.51 dB at slow and 125 C.
+   * - HB-3
+     - The tail mirrors have about 0.15 V at slow and -40 C, so a simple mirror runs 20 % low there.
+     - medium
+     - None yet. The tails are long mirrors from the PTAT cell.
+     - DC operating point at slow and -40 C: tail VDS 0.095 to 0.10 V, HBTs out of saturation (VBC at most
+       +0.055 V). The gain figures above include the low tails.
+   * - HB-4
+     - The phase of the CML chain alone spreads 16.5 degrees over corners and crossings, and the CMOS
+       drivers add more.
+     - major
+     - One split-gate inverter a line; a three-section RC lag in the mixer's RF+ path (k 0.52 to 0.63).
+     - phi at 50 mV -27.2 / -24.7 (tt), -53.3 / -44.5 (slow), -14.0 / -13.4 degrees (fast): the spread is
+       40 degrees against about 90 before, still over 25 degrees at slow. The inverter lags 57 degrees at
+       slow and -40 C against 14 at fast and 125 C.
+   * - HB-5
+     - The rest state of the LO with one inverter a line: the 52 mV gate offsets left LOP at 0.43 to 0.72 V.
+     - major
+     - A footer under LOP's nMOS and a header over LON's pMOS, opened by the tone detector.
+     - Tone-off LO at both rails at all six points and at the ff, 1.08 V, 125 C crossing. The LO's duty
+       cost at 50 mV is 0.06 to 0.33 dB against the 0.05 dB budget, from the drivers' own skew.
