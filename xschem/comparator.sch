@@ -30,16 +30,16 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=TL}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {kickback neutralisation, drains crossed and sources left open; a source tied to its drain stalled the transient solver at decisions} 880 -80 0 0 0.2 0.2 {}
+T {kickback neutralisation onto the opposite drain. Half the pair's width with source tied to drain, so that its gate charge follows the pair's Cgd in saturation and in triode} 880 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNA l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=XB}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=INP}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=FA}
+C {lab_pin.sym} 920 30 0 0 {name=l15 lab=XB}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=XA}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=INN}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=FB}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=XA}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
 T {latch pair} -20 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
