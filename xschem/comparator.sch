@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=TL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {input pair, 1 mV decides in 5.4 ns at slow with 0.54 V common mode} 280 -80 0 0 0.2 0.2 {}
+T {input pair. At slow, 1 mV decides in 5.9 ns at the 0.54 V common mode and in 11 ns at 0.50 V, and does not decide within the phase at 0.45 V} 280 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=XA}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=INP}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 920 490 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 880 520 0 0 {name=l50 lab=CLK}
 C {lab_pin.sym} 920 550 0 0 {name=l51 lab=XB}
 C {lab_pin.sym} 920 520 0 0 {name=l52 lab=VDD}
-T {output inverters, trip near 0.4 V so that SA or SB rises only on a clearly low output} -20 700 0 0 0.2 0.2 {}
+T {output inverters skewed to trip at about 0.5 V, so that SA or SB rises only on a clearly low output} -20 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MIAN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l53 lab=SA}
 C {lab_pin.sym} -20 780 0 0 {name=l54 lab=OA}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 920 750 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 880 780 0 0 {name=l66 lab=OB}
 C {lab_pin.sym} 920 810 0 0 {name=l67 lab=SB}
 C {lab_pin.sym} 920 780 0 0 {name=l68 lab=VDD}
-T {set and clear, each needing one output low and the other still high; with both outputs high (reset) or both low (before regeneration) the latch holds} -20 960 0 0 0.2 0.2 {}
+T {set and clear, each needing one output low and the other still high. With both outputs high (reset) or both low (before regeneration) the latch holds} -20 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l69 lab=HB}
 C {lab_pin.sym} -20 1040 0 0 {name=l70 lab=SA}
