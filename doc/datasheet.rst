@@ -13,15 +13,20 @@ is high). Each arm is a 2 pF coupling capacitor, a 48 um series switch whose gat
 it follows the tone, and a weak shunt switch that returns the off arm to a bypassed 0.20 V node. RFIN sits at
 0.20 V, the mean of VREFP and VREFN, through a 10 kOhm divider, so it settles within about 0.2 us of power-up.
 
-From RFIN the tone goes two ways. The limiter (three CML stages with AC-coupled cross pairs and AC coupling
-between stages, then two CMOS inverters a side) makes a rail-to-rail square copy of it, the LO. With no tone,
-small offset currents into the drivers' inputs hold LOP at VDD and LON at VSS, so the ring's DC path, the trim
-step and the offset are defined; a tone detector on the third stage switches those currents off while a tone
-is present. The mixer's RF+ port takes the tone through a 0.5 kOhm / 1.2 kOhm divider with a 75 fF lag
-capacitor, re-biased to 0.20 V, and its RF- port is AC-grounded at 0.20 V. The four ring switches, driven by
-the LO, multiply the tone by its own sign, so the IF output is a full-wave rectified copy whose mean is
-``Vout = Gconv * A + Voff`` with ``Gconv = (2/pi) * k * cos(phi)`` and the ring's losses, where k is the
-divider's attenuation and phi the phase of the LO against the tone at the ring.
+From RFIN the tone goes two ways. The limiter makes a rail-to-rail square copy of it, the LO. It has three
+npn13G2 CML stages with 1 kOhm rppd loads, AC coupling into every stage and bases biased from a diode that
+follows VBE through 40 kOhm, so a stage keeps its base-collector junction off at 250 mV and gains headroom when
+hot. Stages 1 and 2 take PTAT tails from an npn Widlar cell, which holds the gain of a bipolar stage (its load
+drop over VT) nearly flat with temperature. One split-gate CMOS inverter a line drives the ring. With no tone
+a footer under LOP's nMOS and a header over LON's pMOS, opened by a tone detector on the third stage, hold LOP
+at VDD and LON at VSS, so the ring's DC path, the trim step and the offset are defined. The bipolar chain
+delays the LO by about the same phase at every corner (it lags about 90 degrees), and what spreads is the
+inverter, 57 degrees at slow and -40 C against 14 at fast and 125 C. The mixer's RF+ port takes the tone
+through a three-section RC lag (about 100, 150 and 225 Ohm with 200, 133 and 89 fF), re-biased to 0.20 V
+through 8 kOhm, which centres the phase and attenuates by k = 0.52 to 0.63. Its RF- port is AC-grounded at
+0.20 V. The four ring switches, driven by the LO, multiply the tone by its own sign, so the IF output is a
+full-wave rectified copy whose mean is ``Vout = Gconv * A + Voff`` with ``Gconv = (2/pi) * k * cos(phi)`` and
+the ring's losses, where phi is the phase of the LO against the tone at the ring.
 
 The filter ``lpf`` (7.8 kOhm a side and 5 pF across the outputs, 2 MHz) removes the 4.8 GHz products. Its
 common mode sees only 1 pF a side, so it follows the RF bias within a few tens of ns. The trim DAC steers 31

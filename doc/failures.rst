@@ -328,6 +328,33 @@ Extracted core has no gain
    with ten. The limiter needs both a design for 15 to 20 fF on its stage outputs and about 30 fF on the
    LO, and a compact row layout of its RF path; until then the macro's benches simulate the schematic.
 
+npn13G2 pair pitch
+   Two kit npn13G2 cells 7.0 um apart failed pSD.b (0.30 um against 0.31), because the cell's own pSD is
+   6.7 um wide. The cells now abut at 6.7 um, where the pSD merges. A load resistor 0.23 um from an npn's
+   pSD failed the same rule and moved 0.75 um out.
+
+Two cells of one name
+   A row pMOS and the bias column's mirror were both named ``lim_mpb``, so ``findlabel`` returned both
+   cells' labels, branches ran 37 um off the row and VDD shorted to VSS. Row devices now have their own
+   prefix.
+
+Integer division on a MIM size
+   ``w / 2`` gave 2 for a 5 um capacitor, so its bottom-plate via stack landed inside the plate and left a
+   Metal5 notch. Sizes are divided by 2.0.
+
+Narrow rest-state device
+   A 0.5 um nMOS had its drain routed across its own source via, and LVS merged two nets. The cell is
+   mirrored so that its drain via faces the drain side.
+
+Tone detector inputs over the rails
+   Routed across the supply rails, the detector's inputs read 52 and 66 fF. Standing the tone column beside
+   the driver channel, inputs first, brought them to 18 and 13 fF.
+
+First HBT core with one RF+ section
+   On the first npn13G2 limiter, whose mixer kept its one-section RF+ network, the extracted core read
+   -0.133 / 0.060 / 0.170 V/V at slow, tt and fast. Its schematic read -0.145 at slow too, so the LO phase
+   was the cause, not the drawing; the three-section ladder fixed it.
+
 Capacitor generator limit
    Magic's MIM generator draws at most 30 um a side, so the 36 um switch capacitors are two 25.45 um units
    and the 41 um filter capacitors two 29 um units each.
