@@ -142,6 +142,11 @@ proc mos {name kind w l nf x y {sides {D left S left G left}} {flip ""}} {
         }
         if {$d != 0} {wire m2 $lo $ys $hi $ys}
         set side [dict get $sides $terminal]
+        if {$side eq "in"} {
+            # strap only, reached from above
+            set ends($name,$terminal) [list $lo $ys]
+            continue
+        }
         set reach [expr {$side eq "left" ? $lo - $half - 0.8 : $hi + $half + 0.8}]
         set start [expr {$side eq "left" ? $lo : $hi}]
         if {$d == 0} {set start [expr {$x0 + $parity * $pitch}]}
@@ -390,7 +395,7 @@ proc mixer {x y} {
     global mixer_sizes quad_stripes quad_gates
     set qx [expr {$x + 27}]
     set qy [expr {$y + 42}]
-    set trunks [dict create rfp [expr {$x + 16.5}] rfm [expr {$x + 18}] lon [expr {$x + 20}] lop [expr {$x + 20.8}]]
+    set trunks [dict create rfp [expr {$x + 16.5}] rfm [expr {$x + 18}]]
     set right [expr {$x + 40}]
 
     # switch quad
@@ -404,17 +409,20 @@ proc mixer {x y} {
         wire m3 $last $ty $right $ty
         dict set pins $net [list $right $ty m3]
     }
-    foreach net {rfp rfm lon lop} {
+    foreach net {rfp rfm} {
         lassign [end mix_quad $net] px py
         set tx [dict get $trunks $net]
         wire m2 $px $py $tx $py
         via $tx $py 2 4
         dict set level $net $py
     }
-    foreach net {lon lop} {
-        set tx [dict get $trunks $net]
-        wire m4 $tx [dict get $level $net] $tx [expr {$y + 70}]
-        dict set pins $net [list $tx [expr {$y + 70}] m4]
+
+    # LO taken up to metal5 beside the quad, one stack a bus
+    foreach net {lon lop} tx [list [expr {$qx - 7.5}] [expr {$qx - 6.0}]] {
+        lassign [end mix_quad $net] px py
+        wire m2 $px $py $tx $py
+        via $tx $py 2 5
+        dict set pins $net [list $tx $py m5]
     }
 
     # RF+ to RF- capacitor over the quad, its plates dropped onto the RF tracks
@@ -655,108 +663,43 @@ proc rf_switch {x y} {
     return $pins
 }
 
-# Limiter: bias, three AC-coupled stages with their tails, LO drivers and the tone detector
+# Limiter: three npn13G2 CML stages and the LO drivers in one row, the bias, reference and tone detector in
+# columns above it
 #
-# Each column stacks its devices bottom up with its trunks on its left; nets shared by columns cross on
-# metal4 rails above the columns. Each input pair is one row of fingers, three a side in the order ABBAAB,
-# with a dummy at each end tied to the output beside it. A mirror has one finger for each unit of the
-# schematic's m, and the three largest are split over two rows. Every entry is name, kind, sizes and nets:
-# n and p are transistors (w l nf), r a resistor (R1 top, R2 bottom), r2 two resistors between dummies, c a
-# MIM capacitor (top, bottom) and pair an input pair (a b da db tail).
+# The row is mirrored about its centre line. The half above carries g1p, o1n, g2n, o2p, g3p and o3n, the half
+# below the other side, and each half ends in the driver that its last collector feeds. A stage is one
+# transistor a half, its load over the collector and the coupling capacitor to the next base beside it, with
+# the next base resistor folded over that capacitor, so every RF net is a few microns of metal2. The tails are
+# a band under the row, each under its own pair. The DC nets leave the row through a channel of metal3 lines
+# at either end and rise to the columns' rails; the tone detector's column stands right of the driver channel
+# so that kp and kn step straight across.
 set limiter_columns {
     bias {
         mb0  n {w 4 l 0.5 nf 2}    {D ib G ib S vss}
-        mb1  n {w 4 l 0.5 nf 1}    {D pb G ib S vss}
-        mpb0 p {w 8 l 0.5 nf 1}    {D pb G pb S vdd}
-        mpb1 p {w 8 l 0.5 nf 2}    {D vb G pb S vdd}
-        mbd  n {w 0.35 l 0.13 nf 1} {D vb G vb S vbs}
-        rbs  r {w 1 l 15}          {R1 vbs R2 vss}
+        mpw  p {w 4 l 0.5 nf 2}    {D nr G pd S vdd}
+        qr   q {nx 1}              {C nr B nr E vss}
+        qwa  q {nx 4}              {C pt B nr E ew}
+        qwb  q {nx 4}              {C pt B nr E ew}
+        re   r {w 1 l 27.6}        {R1 ew R2 vss}
+        mpt  p {w 4 l 0.5 nf 1}    {D pt G pt S vdd}
+        mpt2 p {w 4 l 0.5 nf 1}    {D tb G pt S vdd}
+        mtb  n {w 4 l 0.5 nf 1}    {D tb G tb S vss}
+        mpb  p {w 4 l 0.5 nf 3}    {D vb G pt S vdd}
+        qb   q {nx 1}              {C vb B vb E vbs}
+        rbs  r {w 1 l 30}          {R1 vbs R2 vss}
         cb   c {w 20 l 20}         {top vb bottom vss}
-        mw   n {w 4 l 0.5 nf 2}    {D px G ib S sw}
-        rw   r {w 1 l 18}          {R1 sw R2 vss}
-        mpx  p {w 8 l 0.5 nf 1}    {D px G px S vdd}
-        mpy  p {w 8 l 0.5 nf 1}    {D xb G px S vdd}
-        mxb  n {w 4 l 0.5 nf 1}    {D xb G xb S vss}
-        mod  n {w 4 l 0.5 nf 1}    {D pd G ib S vss}
-        mpd  p {w 4 l 0.5 nf 1}    {D pd G pd S vdd}
-        mspt p {w 4 l 0.5 nf 1}    {D vtn G pd S vdd}
-        msnt n {w 4 l 0.5 nf 1}    {D vtp G ib S vss}
-        mzd  p {w 0.5 l 0.13 nf 1} {D pd G wake S vdd}
-        mzb  p {w 0.5 l 0.13 nf 1} {D pb G wake S vdd}
-        mzx  p {w 0.5 l 0.13 nf 1} {D px G wake S vdd}
     }
-    reference {
-        rstn r {w 0.5 l 20}        {R1 vtn R2 vt}
-        rstp r {w 0.5 l 29}        {R1 vt R2 vtp}
-        mnr  n {w 0.5 l 0.13 nf 1} {D vt G vt S fr}
-        mpr  p {w 1 l 0.13 nf 1}   {D vt G vt S vdd}
-        mfr  n {w 4 l 0.13 nf 1}   {D fr G wake S vss}
-        ct   c {w 10 l 10}         {top vt bottom vss}
-        mos  n {w 1 l 0.5 nf 1}    {D sl G ib S vss}
-        mpo  p {w 1 l 0.5 nf 1}    {D sh G pd S vdd}
+    sleep {
         ms   n {w 4 l 0.5 nf 1}    {D sleep G ib S vss}
         mps  p {w 0.3 l 4 nf 1}    {D sleep G vss S vdd}
         mwn  n {w 0.5 l 0.13 nf 1} {D wake G sleep S vss}
         mwp  p {w 1 l 0.13 nf 1}   {D wake G sleep S vdd}
-    }
-    tails {
-        mt1a n {w 4 l 0.5 nf 21}   {D t1 G ib S vss}
-        mt1b n {w 4 l 0.5 nf 21}   {D t1 G ib S vss}
-        mtx1 n {w 4 l 0.5 nf 2}    {D tx1 G ib S vss}
-        mtp1 n {w 4 l 0.5 nf 3}    {D tx1 G xb S vss}
-        mt2a n {w 4 l 0.5 nf 32}   {D t2 G ib S vss}
-        mt2b n {w 4 l 0.5 nf 32}   {D t2 G ib S vss}
-        mtx2 n {w 4 l 0.5 nf 9}    {D tx2 G ib S vss}
-        mtp2 n {w 4 l 0.5 nf 3}    {D tx2 G xb S vss}
-        mt3a n {w 4 l 0.5 nf 26}   {D t3 G ib S vss}
-        mt3b n {w 4 l 0.5 nf 25}   {D t3 G ib S vss}
-        mtx3 n {w 4 l 0.5 nf 7}    {D tx3 G ib S vss}
-    }
-    stage1 {
-        cin  c {w 17 l 17}         {top in bottom g1p}
-        rin  r {w 0.5 l 40}        {R1 g1p R2 vb}
-        m1   pair {w 1.835 l 0.13} {a g1p b vb da o1n db o1p tail t1}
-        r1   r2 {w 1 l 8.8}        {R1_1 vdd R2_1 o1p R1_2 vdd R2_2 o1n}
-        mx1p n {w 0.6 l 0.13 nf 1} {D o1p G x1p S tx1}
-        mx1n n {w 0.6 l 0.13 nf 1} {D o1n G x1n S tx1}
-        cx1p c {w 3 l 3}           {top o1n bottom x1p}
-        cx1n c {w 3 l 3}           {top o1p bottom x1n}
-        rx1  r2 {w 0.5 l 40}       {R1_1 x1p R2_1 vb R1_2 x1n R2_2 vb}
-        c1p  c {w 17 l 17}         {top o1p bottom g2p}
-        c1n  c {w 17 l 17}         {top o1n bottom g2n}
-    }
-    stage2 {
-        rg2  r2 {w 0.5 l 40}       {R1_1 g2p R2_1 vb R1_2 g2n R2_2 vb}
-        m2   pair {w 1.765 l 0.13} {a g2p b g2n da o2n db o2p tail t2}
-        r2   r2 {w 1 l 5.6}        {R1_1 vdd R2_1 o2p R1_2 vdd R2_2 o2n}
-        mx2p n {w 1.4 l 0.13 nf 1} {D o2p G x2p S tx2}
-        mx2n n {w 1.4 l 0.13 nf 1} {D o2n G x2n S tx2}
-        cx2p c {w 3 l 3}           {top o2n bottom x2p}
-        cx2n c {w 3 l 3}           {top o2p bottom x2n}
-        rx2  r2 {w 0.5 l 40}       {R1_1 x2p R2_1 vb R1_2 x2n R2_2 vb}
-        cn2p c {w 3.2 l 3.2}       {top g2p bottom o2p}
-        cn2n c {w 3.2 l 3.2}       {top g2n bottom o2n}
-        c2p  c {w 17 l 17}         {top o2p bottom g3p}
-        c2n  c {w 17 l 17}         {top o2n bottom g3n}
-    }
-    stage3 {
-        rg3  r2 {w 0.5 l 40}       {R1_1 g3p R2_1 vb R1_2 g3n R2_2 vb}
-        m3   pair {w 1.9 l 0.13}   {a g3p b g3n da o3n db o3p tail t3}
-        r3   r2 {w 1 l 7.7}        {R1_1 vdd R2_1 o3p R1_2 vdd R2_2 o3n}
-        mx3p n {w 0.8 l 0.13 nf 1} {D o3p G x3p S tx3}
-        mx3n n {w 0.8 l 0.13 nf 1} {D o3n G x3n S tx3}
-        cx3p c {w 3 l 3}           {top o3n bottom x3p}
-        cx3n c {w 3 l 3}           {top o3p bottom x3n}
-        rx3  r2 {w 0.5 l 40}       {R1_1 x3p R2_1 vb R1_2 x3n R2_2 vb}
-        cn3p c {w 2.9 l 2.9}       {top g3p bottom o3p}
-        cn3n c {w 2.9 l 2.9}       {top g3n bottom o3n}
+        mzd  p {w 0.5 l 0.13 nf 1} {D pd G wake S vdd}
     }
     tone {
-        ckp  c {w 5 l 5}           {top o3p bottom kp}
-        ckn  c {w 5 l 5}           {top o3n bottom kn}
-        rk   r2 {w 0.5 l 100}      {R1_1 kp R2_1 kb R1_2 kn R2_2 kb}
         mkp  n {w 1 l 1 nf 1}      {D kd G kp S vss}
         mkn  n {w 1 l 1 nf 1}      {D kd G kn S vss}
+        rk   r2 {w 0.5 l 100}      {R2_1 kp R1_1 kb R2_2 kn R1_2 kb}
         mkb  n {w 1 l 1 nf 1}      {D kb G kb S vss}
         mks  p {w 1 l 2 nf 1}      {D kb G pd S vdd}
         mkm  p {w 3 l 2 nf 1}      {D kd G pd S vdd}
@@ -765,35 +708,331 @@ set limiter_columns {
         msn  n {w 0.5 l 0.13 nf 1} {D quiet G tone S vss}
         msp  p {w 1 l 0.13 nf 1}   {D quiet G tone S vdd}
     }
-    drivers {
-        cdpn c {w 8 l 8}           {top o3n bottom apn}
-        cdpp c {w 8 l 8}           {top o3n bottom app}
-        rdp  r2 {w 0.5 l 40}       {R1_1 apn R2_1 vtn R1_2 app R2_2 vtp}
-        mn1p n {w 1.5 l 0.13 nf 1} {D p1 G apn S vss}
-        mp1p p {w 3 l 0.13 nf 1}   {D p1 G app S vdd}
-        mn2p n {w 3 l 0.13 nf 1}   {D lon G p1 S vss}
-        mp2p p {w 6 l 0.13 nf 1}   {D lon G p1 S vdd}
-        mgs  n {w 0.5 l 0.13 nf 1} {D apn G quiet S sl}
-        cdnn c {w 8 l 8}           {top o3p bottom ann}
-        cdnp c {w 8 l 8}           {top o3p bottom anp}
-        rdn  r2 {w 0.5 l 40}       {R1_1 ann R2_1 vtn R1_2 anp R2_2 vtp}
-        mn1n n {w 1.5 l 0.13 nf 1} {D n1 G ann S vss}
-        mp1n p {w 3 l 0.13 nf 1}   {D n1 G anp S vdd}
-        mn2n n {w 3 l 0.13 nf 1}   {D lop G n1 S vss}
-        mp2n p {w 6 l 0.13 nf 1}   {D lop G n1 S vdd}
-        mgo  p {w 1 l 0.13 nf 1}   {D ann G tone S sh}
+    reference {
+        rstn r {w 0.5 l 20}        {R1 vtn R2 vt}
+        rstp r {w 0.5 l 29}        {R1 vt R2 vtp}
+        mnr  n {w 0.5 l 0.13 nf 1} {D vt G vt S fr}
+        mpr  p {w 1 l 0.13 nf 1}   {D vt G vt S vdd}
+        mfr  n {w 4 l 0.13 nf 1}   {D fr G wake S vss}
+        ct   c {w 10 l 10}         {top vt bottom vss}
+        mod  n {w 4 l 0.5 nf 1}    {D pd G ib S vss}
+        mpd  p {w 4 l 0.5 nf 1}    {D pd G pd S vdd}
+        mspt p {w 4 l 0.5 nf 1}    {D vtn G pd S vdd}
+        msnt n {w 4 l 0.5 nf 1}    {D vtp G ib S vss}
+        mos  n {w 1 l 0.5 nf 1}    {D sl G ib S vss}
+        mpo  p {w 1 l 0.5 nf 1}    {D sh G pd S vdd}
     }
+}
+set far_columns {tone reference}
+
+# The row's devices. The base resistors are five stripes in series (78 um), the driver bias resistors five
+# of 8 um (40 um), and each tail is 44 units in three rows. upper_lo names the LO line that the upper half's
+# driver makes (o3n drives LON in the schematic).
+set limiter_sizes {
+    load     {w 1 l 3.6}
+    coupling {w 10 l 10}
+    base     {w 0.5 l 15.6 nx 5}
+    tail     {w 4 l 0.5}
+    rows     {15 15 14}
+    gates    {tb tb ib}
+    drive    {w 8 l 8}
+    tone     {w 5 l 5}
+    split    {w 0.5 l 8 nx 5}
+    mn       {w 4 l 0.13}
+    mp       {w 8 l 0.13}
+}
+set upper_lo lon
+set stage_pitch 22
+set pair_height 6.5
+
+# The kit's npn13G2 cell, turned so that the base faces -x and the collector +x. Base and collector leave on
+# metal1 away from the centre line ($s), past the emitter's metal2 plate, and drop to metal2 there.
+proc npn {name x y s} {
+    global ends
+    box values 0 0 0 0
+    getcell npn13G2 child 0 0 parent $x $y [expr {$s > 0 ? "90" : "90v"}]
+    identify $name
+    tapring psd [expr {$x - 3.03}] [expr {$y - 3.05}] [expr {$x + 3.48}] [expr {$y + 3.05}]
+    foreach terminal {B C} bx {-1.14 1.13} {
+        set px [expr {$x + $bx}]
+        set py [expr {$y + 1.75 * $s}]
+        rect m1 [expr {$px - 0.12}] [expr {$y + 0.9 * $s}] [expr {$px + 0.12}] [expr {$y + 1.54 * $s}]
+        square m1 $px $py 0.42
+        via $px $py 1 2
+        square m2 $px $py 0.42
+        set ends($name,$terminal) [list $px $py]
+    }
+    set ends($name,E) [list $x $y]
+}
+
+# A MIM capacitor with each plate taken down to metal2 beside it, on the side given (-1 or 1) and at the
+# height given above the centre. A side of 0 leaves the top plate to a TopMetal1 strap.
+proc mim {name x y size top bottom} {
+    global ends
+    device $name cap_cmim $x $y $size
+    set w [dict get $size w]
+    set plate [expr {$w / 2.0 + 0.6}]
+    lassign $top side dy
+    if {$side != 0} {
+        set sx [expr {$x + $side * ($plate + 2.1)}]
+        rect m6 [expr {$x + $side * ($w / 2.0 - 0.4)}] [expr {$y + $dy - 0.9}] $sx [expr {$y + $dy + 0.9}]
+        via $sx [expr {$y + $dy}] 2 6
+        set ends($name,top) [list $sx [expr {$y + $dy}]]
+    }
+    lassign $bottom side dy
+    set sx [expr {$x + $side * ($plate + 0.9)}]
+    rect m5 [expr {$x + $side * ($plate - 0.3)}] [expr {$y + $dy - 0.15}] $sx [expr {$y + $dy + 0.15}]
+    via $sx [expr {$y + $dy}] 2 5
+    set ends($name,bottom) [list $sx [expr {$y + $dy}]]
+}
+
+# An rppd cell of nx stripes joined in series at alternate ends; returns the end of stripe 0 (R2) and the far
+# end of the last stripe (R1)
+proc folded {name x y size {flip ""}} {
+    set nx [dict get $size nx]
+    device $name rppd $x $y [concat $size {bar 0}] $flip
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set end [expr {$k % 2 ? "R2" : "R1"}]
+        lassign [at $name ${end}_$k] ax ay
+        lassign [at $name ${end}_[expr {$k + 1}]] bx
+        rect m2 $ax [expr {$ay - 0.15}] $bx [expr {$ay + 0.15}]
+    }
+    return [list [at $name R2_0] [at $name R1_[expr {$nx - 1}]]]
+}
+
+# The end of an rppd cell nearer to y, and the other
+proc near_far {name y} {
+    lassign [at $name R1] ax ay
+    lassign [at $name R2] bx by
+    if {abs($ay - $y) < abs($by - $y)} {return [list [list $ax $ay] [list $bx $by]]}
+    return [list [list $bx $by] [list $ax $ay]]
+}
+
+# One half of the row from x (the input capacitor's stage), mirrored by s about yc. Returns its rail and
+# channel points by net.
+proc limiter_half {x yc s} {
+    global limiter_sizes stage_pitch pair_height ends upper_lo
+    set h [expr {$s > 0 ? "a" : "b"}]
+    set yq [expr {$yc + $s * $pair_height}]
+    set lead [expr {$yc + $s * ($pair_height + 1.75)}]
+    set dy [expr {1.75 * $s}]
+    set vdd_rail [expr {$yc + $s * 16.5}]
+    set vb_rail [expr {$yc + $s * 31.5}]
+
+    # input capacitor, coupling capacitors and base resistors
+    for {set k 0} {$k < 3} {incr k} {
+        set xq [expr {$x + $k * $stage_pitch}]
+        set xc [expr {$xq + 11.7}]
+        if {$k == 0 && $s < 0} {
+            # the reference side's input is grounded, so its top plate is the base
+            mim row_c$k$h $xc $yq [dict get $limiter_sizes coupling] [list 1 $dy] [list -1 $dy]
+            set base [end row_c$k$h top]
+            lappend points(vss) [end row_c$k$h bottom]
+        } else {
+            mim row_c$k$h $xc $yq [dict get $limiter_sizes coupling] [list -1 $dy] [list 1 $dy]
+            set base [end row_c$k$h bottom]
+            if {$k == 0} {set points(in) [end row_c$k$h top]}
+        }
+        lassign [folded row_rg$k$h [expr {$xq + 16.24}] [expr {$yc + $s * 21.75}] \
+            [dict get $limiter_sizes base] [expr {$s > 0 ? "h" : "180"}]] near far
+        lassign $base gx gy
+        lassign $near nx ny
+        wire m2 $gx $gy $nx $gy $nx $ny
+        lassign $far fx fy
+        wire m2 $fx $fy $fx $vb_rail
+        via $fx $vb_rail 2 4
+        lappend points(vb) [list $fx $vb_rail]
+
+        # the next stage's transistor, load and emitter
+        set xq [expr {$xq + $stage_pitch}]
+        npn row_q$k$h $xq $yq $s
+        lassign [end row_q$k$h B] bx by
+        wire m2 $gx $gy $bx $by
+        set load row_r$k$h
+        device $load rppd [expr {$xq + 1.13}] [expr {$yc + $s * 13.8}] [concat [dict get $limiter_sizes load] {bar 0}]
+        lassign [near_far $load $yc] near far
+        lassign [end row_q$k$h C] cx cy
+        wire m2 $cx $cy {*}$near
+        lassign $far fx fy
+        wire m2 $fx $fy $fx $vdd_rail
+        via $fx $vdd_rail 2 4
+        lappend points(vdd) [list $fx $vdd_rail]
+        set collector($k) [list $cx $cy]
+        set emitter($k) [end row_q$k$h E]
+        if {$k < 2} {
+            wire m2 $cx $cy [expr {$xq + 4.0}] $cy
+        }
+    }
+    foreach net {vdd vb} rail [list $vdd_rail $vb_rail] {
+        set xs [lmap point $points($net) {lindex $point 0}]
+        wire m4 $x $rail [tcl::mathfunc::max {*}$xs] $rail
+        lappend points($net) [list $x $rail]
+    }
+
+    # driver: two capacitors from the last collector, the tone detector's capacitor above them, one inverter
+    set xq [expr {$x + 3 * $stage_pitch}]
+    set xc [expr {$xq + 10.7}]
+    set drive [dict get $limiter_sizes drive]
+    mim row_cdn$h $xc $yq $drive [list -1 $dy] [list 1 $dy]
+    mim row_cdp$h $xc [expr {$yc + $s * 18.5}] $drive {0 0} [list 1 $dy]
+    mim row_ck$h $xc [expr {$yc + $s * 27.4}] [dict get $limiter_sizes tone] {0 0} {1 0}
+    rect m6 [expr {$xc - 1.5}] $yq [expr {$xc + 1.5}] [expr {$yc + $s * 27.4}]
+    lassign $collector(2) cx cy
+    wire m2 $cx $cy {*}[end row_cdn$h top]
+
+    set flip [expr {$s > 0 ? "" : "v"}]
+    set xm [expr {$xq + 20.8}]
+    mos row_mn$h sg13_lv_nmos {*}[dict values [dict get $limiter_sizes mn]] 1 $xm [expr {$yc + $s * 5.73}] \
+        {G left D right S right} $flip
+    mos row_mp$h sg13_lv_pmos {*}[dict values [dict get $limiter_sizes mp]] 1 $xm [expr {$yc + $s * 17.5}] \
+        {G left D right S right B right} $flip
+    lassign [end row_cdn$h bottom] ax ay
+    lassign [end row_mn$h G] gx gy
+    wire m2 $ax $ay $gx $ay $gx $gy
+    lassign [end row_cdp$h bottom] px py
+    lassign [end row_mp$h G] gx gy
+    wire m2 $px $py $px $gy $gx $gy
+
+    # output on metal3 between the drains, down to its metal5 lead near the centre line
+    set lo [expr {$xm + 6.625}]
+    set out [expr {$yc + $s * 3.0}]
+    foreach device {mn mp} {
+        lassign [end row_$device$h D] px py
+        wire m2 $px $py $lo $py
+        via $lo $py 2 3
+        lappend drains $py
+    }
+    wire m3 $lo $out $lo [lindex $drains 1]
+    via $lo $out 3 5
+    set points(lo) [list $lo $out]
+
+    # channel of DC lines beside the driver
+    set channel [expr {$xm + 8.0}]
+    set k 0
+    foreach net {vss vdd vtn vtp quiet sl tone sh kn kp} {
+        dict set column $net [expr {$channel + 0.8 * $k}]
+        incr k
+    }
+    set points(right) $column
+    lassign [end row_mn$h S] px py
+    wire m2 $px $py [dict get $column vss] $py
+    via [dict get $column vss] $py 2 3
+    lappend points(right_vss) [list [dict get $column vss] $py]
+    foreach terminal {S B} {
+        lassign [end row_mp$h $terminal] px py
+        wire m2 $px $py [dict get $column vdd] $py
+        via [dict get $column vdd] $py 2 3
+        lappend points(right_vdd) [list [dict get $column vdd] $py]
+    }
+    lassign [end row_ck$h bottom] px py
+    set net [expr {$s > 0 ? "kn" : "kp"}]
+    wire m4 $px $py [dict get $column $net] $py
+    via [dict get $column $net] $py 3 4
+    lappend points(right_$net) [list [dict get $column $net] $py]
+
+    # bias resistors of the inverter's gates, and the gate that sets the rest state, past the channel
+    set rx [expr {$channel + 0.8 * $k + 4.5}]
+    set split [dict get $limiter_sizes split]
+    foreach cap {cdn cdp} net {vtn vtp} {
+        lassign [end row_$cap$h bottom] px py
+        set name row_rd$cap$h
+        lassign [folded $name $rx [expr {$py + $s * 4.28}] $split $flip] near far
+        lassign $near nx ny
+        set near_at($cap) $nx
+        wire m4 $px $py $nx $py
+        via $nx $ny 2 4
+        lassign $far fx fy
+        lassign [extent_of $name] x1 y1 x2 y2
+        set over [expr {$s > 0 ? $y2 + 0.6 : $y1 - 0.6}]
+        wire m2 $fx $fy $fx $over [dict get $column $net] $over
+        via [dict get $column $net] $over 2 3
+        lappend points(right_$net) [list [dict get $column $net] $over]
+    }
+    lassign [end row_cdn$h bottom] px py
+    set lo [expr {($s > 0) == ($upper_lo eq "lon") ? "lon" : "lop"}]
+    set gate row_mg$h
+    if {$lo eq "lop"} {
+        # mirrored, so that its single drain via faces the drain's side
+        mos $gate sg13_lv_nmos 0.5 0.13 1 [expr {$rx - 1}] [expr {$yc + $s * 3.0}] {D right S left G left} \
+            [expr {$s > 0 ? "h" : "180"}]
+        set rest {quiet sl}
+    } else {
+        mos $gate sg13_lv_pmos 1 0.13 1 [expr {$rx - 1}] [expr {$yc + $s * 3.0}] {D right S left G left B left} $flip
+        set rest {tone sh}
+    }
+    lassign [end $gate D] dx dy2
+    via $dx $dy2 2 4
+    wire m4 $dx $dy2 $dx $py $near_at(cdn) $py
+    foreach terminal {G S} net $rest {
+        lassign [end $gate $terminal] gx gy
+        wire m2 $gx $gy [dict get $column $net] $gy
+        via [dict get $column $net] $gy 2 3
+        lappend points(right_$net) [list [dict get $column $net] $gy]
+    }
+    if {$lo eq "lon"} {
+        lassign [end $gate B] gx gy
+        wire m2 $gx $gy [dict get $column vdd] $gy
+        via [dict get $column vdd] $gy 2 3
+        lappend points(right_vdd) [list [dict get $column vdd] $gy]
+    }
+    set points(emitters) [list $emitter(0) $emitter(1) $emitter(2)]
+    return [array get points]
+}
+
+# The tails: three rows under each pair, drains reached from the emitters above, gates and sources on rails
+# below. Returns the drains' lowest points and the rails by net.
+proc limiter_tails {x y} {
+    global limiter_sizes stage_pitch
+    set size [dict get $limiter_sizes tail]
+    set gate_nets [dict get $limiter_sizes gates]
+    set rail [expr {$y - 3 * 7 - 1.5}]
+    foreach net [lsort -unique $gate_nets] {
+        dict set rails $net $rail
+        set rail [expr {$rail - 0.8}]
+    }
+    dict set rails vss $rail
+    foreach net $gate_nets k {1 2 3} {
+        set xq [expr {$x + $k * $stage_pitch}]
+        set row 0
+        set reach {}
+        set gates {}
+        set drains {}
+        foreach nf [dict get $limiter_sizes rows] {
+            set ty [expr {$y - 3.6 - 7 * $row}]
+            mos row_mt$k$row sg13_lv_nmos [dict get $size w] [dict get $size l] $nf $xq $ty {D in S in G right}
+            lassign [end row_mt$k$row D] dx dy
+            via $xq $dy 2 3
+            lassign [end row_mt$k$row S] sx sy
+            via [expr {$xq + 4}] $sy 2 3
+            lappend gates [end row_mt$k$row G]
+            lappend reach [lindex [end row_mt$k$row G] 0]
+            lappend drains $dy
+            incr row
+        }
+        set gx [tcl::mathfunc::min {*}$reach]
+        foreach point $gates {
+            lassign $point px py
+            wire m2 $px $py $gx $py
+            via $gx $py 2 3
+        }
+        set gate_rail [dict get $rails $net]
+        wire m3 $gx [lindex $gates 0 1] $gx $gate_rail
+        via $gx $gate_rail 3 4
+        dict set ends_x $net $gx
+        wire m3 [expr {$xq + 4}] [expr {$y - 3.9}] [expr {$xq + 4}] $rail
+        via [expr {$xq + 4}] $rail 3 4
+        dict set ends_x vss [expr {$xq + 4}]
+        lappend tops [list $xq [tcl::mathfunc::min {*}$drains]]
+    }
+    dict for {net ry} $rails {
+        wire m4 $x $ry [dict get $ends_x $net] $ry
+        dict set rails $net [list $x $ry]
+    }
+    return [list $tops $rails]
 }
 
 # Branch ends by net, for the trunks
 array set net_points {}
-
-# The fingers of an input pair in the order ABBAAB, a dummy at each end tied to the drain beside it
-proc pair_fingers {a b da db tail} {
-    set stripes [list $da $da $tail $db $tail $da $tail $db $db]
-    set gates [list $da $a $b $b $a $a $b $db]
-    return [list $stripes $gates]
-}
 
 # Size of a generated cell, for stacking: {left right bottom top} about its origin
 proc extent {kind params} {
@@ -830,16 +1069,14 @@ proc item_extent {kind size} {
             set half [expr {[dict get $size w] / 2 + 0.6}]
             return [list [expr {-$half - 4.8}] $half [expr {-$half - 0.5}] [expr {$half + 0.5}]]
         }
-        pair {
-            set width [expr {8 * 0.51 + 3}]
-            set w [dict get $size w]
-            return [list [expr {-$width / 2 - 0.5}] [expr {$width / 2}] [expr {-$w / 2 - 4}] [expr {$w / 2 + 3.6}]]
+        q {
+            return [list -5.2 [expr {6.7 * ([dict get $size nx] - 1) + 3.8}] -3.6 4.4]
         }
     }
 }
 
-# Place one item centred at (cx, cy) and collect its branch ends; edge is the x left of which branches end
-proc place_item {name kind size nets cx cy edge} {
+# Place one item centred at (cx, cy) and collect its branch ends
+proc place_item {name kind size nets cx cy} {
     global net_points
     switch $kind {
         n - p {
@@ -886,16 +1123,24 @@ proc place_item {name kind size nets cx cy edge} {
             lappend net_points([dict get $nets top]) [list $ts $cy]
             lappend net_points([dict get $nets bottom]) [list $bs [expr {$cy - 1.2}]]
         }
-        pair {
-            dict with nets {}
-            lassign [pair_fingers $a $b $da $db $tail] stripes gates
-            set w [dict get $size w]
-            set tracks [dict create $tail [expr {$w / 2 + 0.8}] $da [expr {$w / 2 + 1.6}] $db [expr {$w / 2 + 2.4}]]
-            set buses [dict create $a [list m2 [expr {$w / 2 + 2.1}]] $b [list m3 [expr {$w / 2 + 2.9}]]]
-            set left [dict create]
-            foreach net [list $a $b $da $db $tail] {dict set left $net $edge}
-            fingers $name $w [dict get $size l] $stripes $gates [expr {$cx - 4 * 0.51}] $cy $tracks $buses $left
-            foreach net [list $a $b $da $db $tail] {lappend net_points($net) [end $name $net]}
+        q {
+            # npn13G2 cells side by side, emitters and bases joined on metal3, collectors on metal2 above
+            set last [expr {$cx + 6.7 * ([dict get $size nx] - 1)}]
+            set left [expr {$cx - 2.2}]
+            for {set i 0} {$i < [dict get $size nx]} {incr i} {
+                set qx [expr {$cx + 6.7 * $i}]
+                npn $name$i $qx $cy 1
+                via $qx $cy 2 3
+                via {*}[end $name$i B] 2 3
+                lassign [end $name$i C] px py
+                wire m2 $px $py $px [expr {$cy + 3.8}]
+            }
+            foreach terminal {E B C} dy {0 1.75 3.8} layer {m3 m3 m2} {
+                set py [expr {$cy + $dy}]
+                wire $layer $left $py [expr {$last + ($terminal eq "C" ? 1.13 : 0)}] $py
+                if {$layer eq "m3"} {via $left $py 2 3}
+                lappend net_points([dict get $nets $terminal]) [list $left $py]
+            }
         }
     }
 }
@@ -931,7 +1176,7 @@ proc column {prefix x y items} {
     foreach {name kind size terminals} $items {
         lassign [item_extent $kind $size] x1 x2 y1 y2
         set cy [expr {$cy - $y1}]
-        place_item $prefix$name $kind $size $terminals $cx $cy [expr {$edge + 0.5}]
+        place_item $prefix$name $kind $size $terminals $cx $cy
         set cy [expr {$cy + $y2 + 1}]
     }
     dict for {net tx} $trunks {
@@ -950,23 +1195,93 @@ proc column {prefix x y items} {
     return [list $trunks $cy $right]
 }
 
-proc limiter {x y} {
-    global limiter_columns net_points
+# The row from x (its channel lies left of x), its centre line at yc, and the columns above it
+proc limiter {x yc} {
+    global limiter_columns far_columns net_points stage_pitch upper_lo
     array unset net_points
-    set columns {}
-    set top $y
-    set cx $x
-    dict for {name items} $limiter_columns {
-        lassign [column lim_ $cx $y $items] trunks height right
-        lappend columns $trunks
-        set top [expr {max($top, $height)}]
-        set cx [expr {$right + 5}]
+    array set above [limiter_half $x $yc 1]
+    array set below [limiter_half $x $yc -1]
+    lassign [limiter_tails $x [expr {$yc - 33}]] tails tail_rails
+
+    # tails to the emitters
+    foreach top $above(emitters) bottom $below(emitters) tail $tails {
+        lassign $top ex ey
+        via $ex $ey 2 3
+        via {*}$bottom 2 3
+        wire m3 $ex $ey {*}$tail
     }
 
-    # nets shared by columns on metal4 rails above them, each trunk carried up to its rail
+    # left channel: rails of both halves and of the tails, and the reference input's ground
+    set starts [dict create vdd [list [lindex $above(vdd) end] [lindex $below(vdd) end]] \
+        vb [list [lindex $above(vb) end] [lindex $below(vb) end]]]
+    dict for {net point} $tail_rails {dict set starts $net [list $point]}
+    if {![dict exists $starts ib]} {dict set starts ib {}}
+    set k 0
+    dict for {net points} $starts {
+        set tx [expr {$x - 8 + 0.8 * $k}]
+        set ys {}
+        foreach point $points {
+            lassign $point px py
+            wire m4 $px $py $tx $py
+            via $tx $py 3 4
+            lappend ys $py
+        }
+        if {$net eq "vss"} {
+            lassign [lindex $below(vss) 0] px py
+            wire m2 $px $py $tx $py
+            via $tx $py 2 3
+            lappend ys $py
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        wire m3 $tx $low $tx [tcl::mathfunc::max {*}$ys]
+        dict set channel $net [list $tx $low]
+        incr k
+    }
+
+    # right channel
+    dict for {net tx} $above(right) {
+        set ys {}
+        foreach half {above below} {
+            foreach point [lindex [array get $half right_$net] 1] {lappend ys [lindex $point 1]}
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        wire m3 $tx $low $tx [tcl::mathfunc::max {*}$ys]
+        dict set right $net [list $tx $low]
+        set edge $tx
+    }
+
+    # columns above the row, past the right channel where they would reach it
+    set y [expr {$yc + 37}]
+    set columns {}
+    set cx [expr {$x + 2}]
+    set top $y
+    dict for {name items} $limiter_columns {
+        if {$name eq [lindex $far_columns 0]} {set cx [expr {max($cx, $edge + 3)}]}
+        lassign [column lim_ $cx $y $items] trunks height right_edge
+        if {$name eq "tone"} {
+            # The detector's inputs step straight across from the channel to the column's own trunks.
+            foreach net {kn kp} step {1.0 1.8} {
+                lassign [dict get $right $net] lx low
+                lassign [dict get $trunks $net] tx
+                set jy [expr {$y - $step}]
+                wire m3 $lx $low $lx $jy
+                via $lx $jy 3 4
+                wire m4 $lx $jy $tx $jy
+                via $tx $jy 3 4
+                wire m3 $tx $jy $tx [lindex [dict get $trunks $net] 1]
+                dict unset right $net
+                dict unset trunks $net
+            }
+        }
+        lappend columns $trunks
+        set top [expr {max($top, $height)}]
+        set cx [expr {$right_edge + 5}]
+    }
+
+    # nets shared by columns and channels on metal4 rails above them
     set rail [expr {$top + 2}]
     set shared {}
-    foreach trunks $columns {
+    foreach trunks [concat $columns [list $channel $right]] {
         dict for {net trunk} $trunks {dict lappend shared $net $trunk}
     }
     dict for {net trunks} $shared {
@@ -982,65 +1297,67 @@ proc limiter {x y} {
             set rail [expr {$rail + 0.8}]
         }
     }
-    foreach net {in lop lon ib vdd vss} {
-        lassign [lindex [dict get $shared $net] 0] tx low
-        wire m3 $tx $y $tx $low
-        dict set pins $net [list $tx $y m3]
+    foreach net {ib vdd vss} {
+        dict set pins $net [concat [dict get $channel $net] m3]
     }
+    dict set pins in [concat $above(in) m2]
+    set lower [expr {$upper_lo eq "lon" ? "lop" : "lon"}]
+    dict set pins $upper_lo [concat $above(lo) m5]
+    dict set pins $lower [concat $below(lo) m5]
     return $pins
 }
 
-# Core: the switch on the left, the limiter beside it, the mixer under the LO drivers and the filter on the
-# right, all inside one substrate ring. RFIN, the references and the LO run below the limiter.
+
+# Core: the switch on the left, the limiter's row beside it at the height of RFIN, the mixer at the row's
+# driver end and the filter on the right, all inside one substrate ring. RFIN and the references reach the
+# mixer on metal5 between the row and the limiter's columns.
 if {[info exists block]} return
 
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 cellname rename (UNNAMED) $top
 load $top
+
+proc pin {pins name} {lrange [dict get $pins $name] 0 1}
+
 set switch [rf_switch 0 0]
-set lim [limiter 100 80]
-lassign [dict get $lim lon] lx
-set mx [expr {$lx - 20}]
-set mix [mixer $mx 0]
+lassign [pin $switch rfin] sx sy
+set yc [expr {$sy - $pair_height - 1.75}]
+set lim [limiter 98 $yc]
+lassign [pin $lim lop] lx
+set mx [expr {$lx + 29}]
+set mix [mixer $mx [expr {$yc - 41.6}]]
 select top cell
 lassign [select bbox] x1 y1 x2 y2
 set filter [lpf [expr {max($mx + 47.4, $x2 + 1)}] 0]
 
-proc pin {pins name} {lrange [dict get $pins $name] 0 1}
-
-# RFIN to the limiter input and the RF+ network
-lassign [pin $switch rfin] px py
+# RFIN to the limiter input, and with the references over the row to the mixer
 lassign [pin $lim in] lx ly
-lassign [pin $mix rf] fx fy
-wire m2 $px $py 92 $py
-via 92 $py 2 4
-wire m4 92 $py $lx $py $lx $ly
-via $lx $ly 3 4
-wire m4 92 $py 92 $fy
-via 92 $fy 3 4
-wire m3 92 $fy $fx $fy
-
-# references, from the top of the switch to the mixer's divider
-foreach net {vrefp vrefn} {
-    lassign [pin $switch $net] px py
+wire m2 $sx $sy $lx $ly
+set band [expr {$yc + 33.5}]
+foreach net {rf vrefp vrefn} from [list [list 88.5 $sy] [pin $switch vrefp] [pin $switch vrefn]] \
+        height {0 0.8 1.6} column {2.6 1.8 1.0} {
+    lassign $from px py
     lassign [pin $mix $net] fx fy
-    wire m4 $px $py $px $fy
-    via $px $fy 3 4
-    wire m3 $px $fy $fx $fy
+    set by [expr {$band + $height}]
+    set cx [expr {$mx - $column}]
+    if {$net eq "rf"} {
+        via $px $py 2 5
+        wire m5 $px $py $px $by
+    } else {
+        via $px $by 4 5
+    }
+    wire m5 $px $by $cx $by $cx $fy
+    via $cx $fy 3 5
+    wire m3 $cx $fy $fx $fy
 }
 
-# LO into the mixer's trunks; LOP steps across on metal3
-lassign [pin $lim lon] lx ly
-lassign [pin $mix lon] fx fy
-via $lx $ly 3 4
-wire m4 $lx $ly $fx $fy
-lassign [pin $lim lop] lx ly
-lassign [pin $mix lop] fx fy
-via $lx $ly 3 4
-wire m4 $lx $ly $lx 75
-via $lx 75 3 4
-wire m3 $lx 75 $fx 75
-via $fx 75 3 4
-wire m4 $fx 75 $fx $fy
+# LO from the drivers on metal5 into the mixer's gate buses
+foreach net {lop lon} {
+    lassign [pin $lim $net] lx ly
+    lassign [pin $mix $net] fx fy
+    wire m5 $lx $ly $fx $ly $fx $fy
+}
 
 # IF to the filter, up each resistor's own metal2
 foreach net {ifp ifn} input {inp inn} {
@@ -1051,7 +1368,7 @@ foreach net {ifp ifn} input {inp inn} {
     wire m2 $gx $fy $gx $gy
 }
 
-# supply between the switch's gate control and the limiter's bias column, above the switch
+# supply between the switch's gate control and the limiter's channel, above the switch
 lassign [pin $switch vdd] px py
 lassign [pin $lim vdd] lx ly
 wire m3 $px $py $px 162
