@@ -7,7 +7,7 @@ CONFIG := signoff/emetrim.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := rf_switch limiter mixer lpf
 
-.PHONY: all setup netlists layout demo test check swap-check crossings mismatch mismatch-quick clean
+.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick clean
 
 all: netlists
 
@@ -38,6 +38,10 @@ build/gds/det_core.gds: layout/det_core.tcl layout/extblock.py
 	@if grep -E "^Error|can't read|invalid command|wrong # args" build/gds/det_core.log; then exit 1; fi
 	@test -s build/gds/det_core_magic.gds
 	python3 layout/extblock.py build/gds/det_core_magic.gds $@
+
+# The picture in the datasheet, redrawn by hand after a layout change
+layout-png: build/gds/det_core.gds
+	python3 layout/render.py $< doc/det_core_layout.png
 
 build/lvs/det_core.spice: spice/det_core.spice $(patsubst %,build/xschem/%.spice,$(CORE_CELLS))
 	@mkdir -p $(@D)

@@ -376,17 +376,20 @@ proc lpf {x y} {
     return $pins
 }
 
-# Mixer: four switches in a ring, the RF- divider and bypass, and the RF+ network
+# Mixer: four switches in a ring, the RF- divider and bypass, and the RF+ ladder
 #
 # The switches are halves of one ten-finger device, ordered M1 M3 M2 M4 M4 M2 M3 M1 between two dummies, so
-# every switch has its centroid in the middle. Neighbouring switches share their diffusions.
+# every switch has its centroid in the middle. Neighbouring switches share their diffusions. The ladder's
+# resistors stand in a column right of the quad with its two capacitors beside them, and its last node joins
+# the RF+ track at the quad's right end.
 set mixer_sizes {
     quad    {w 1 l 0.13}
     bypass  {w 30 l 30}
     divider {w 0.5 l 19.2 nx 4 bar 0}
-    series  {w 1 l 1.9 bar 0}
-    shunt   {w 1 l 4.6 bar 0}
-    across  {w 7 l 7}
+    ladder  {{w 2 l 0.5} {w 2 l 0.88} {w 2 l 1.46}}
+    steps   {{w 11.5 l 11.5} {w 9.4 l 9.4}}
+    shunt   {w 1 l 10.235 nx 3}
+    last    {w 7.7 l 7.7}
 }
 set quad_stripes {ifp ifp rfp ifn rfm ifp rfm ifn rfp ifp ifp}
 set quad_gates   {ifp lon lop lon lop lop lon lop lon ifp}
@@ -425,17 +428,16 @@ proc mixer {x y} {
         dict set pins $net [list $tx $py m5]
     }
 
-    # RF+ to RF- capacitor over the quad, its plates dropped onto the RF tracks
+    # RF+ capacitor over the quad, its top plate dropped onto the RF+ track, its bottom plate down to the
+    # bypass's grounded plate
     set lx [expr {$x + 26}]
     set ly [expr {$y + 53.5}]
-    device mix_cl cap_cmim $lx $ly [dict get $mixer_sizes across]
-    set plate [expr {[dict get $mixer_sizes across w] / 2 + 0.6}]
-    set rfm_y [expr {$yc + [dict get $tracks rfm]}]
+    device mix_cl cap_cmim $lx $ly [dict get $mixer_sizes last]
+    set plate [expr {[dict get $mixer_sizes last w] / 2.0 + 0.6}]
     set rfp_y [expr {$yc + [dict get $tracks rfp]}]
     wire m6 1.8 [expr {$x + 24}] $ly [expr {$x + 24}] $rfp_y
     via [expr {$x + 24}] $rfp_y 3 6
-    rect m5 [expr {$x + 28.75}] [expr {$ly - $plate + 0.3}] [expr {$x + 29.05}] $rfm_y
-    via [expr {$x + 28.9}] $rfm_y 3 5
+    rect m5 [expr {$x + 28.75}] [expr {$ly - $plate + 0.3}] [expr {$x + 29.05}] [expr {$y + 31.3}]
 
     # RF- bypass, top plate out to the north past the bottom plate
     set cy [expr {$y + 16}]
@@ -469,22 +471,51 @@ proc mixer {x y} {
     lassign [rise mix_div R2_0 [expr {$low - 1}]] px py
     dict set pins vss [list $px $py m2]
 
-    # RF+ network: series resistor from RFIN, shunt to RF-
-    set rx [expr {$x + 12}]
-    device mix_ra rppd $rx [expr {$y + 54}] [dict get $mixer_sizes series]
-    device mix_rs rppd $rx [expr {$y + 44}] [dict get $mixer_sizes shunt]
-    lassign [rise mix_ra R1 [expr {$y + 59}]] px py
+    # RF+ ladder: three resistors from RF down to the track's end, a grounded capacitor at each inner node
+    set rx [expr {$x + 32.5}]
+    set ry [expr {$y + 61.5}]
+    set k 0
+    foreach size [dict get $mixer_sizes ladder] {
+        device mix_ra$k rppd $rx $ry [concat $size {bar 0}]
+        lappend ends_at [at mix_ra$k R1] [at mix_ra$k R2]
+        set ry [expr {$ry - 5.5}]
+        incr k
+    }
+    lassign [lindex $ends_at 0] px py
+    wire m2 $px $py $px [expr {$y + 65}]
+    via $px [expr {$y + 65}] 2 3
+    wire m3 $px [expr {$y + 65}] $x [expr {$y + 65}]
+    dict set pins rf [list $x [expr {$y + 65}] m3]
+    set cx [expr {$x + 44}]
+    foreach size [dict get $mixer_sizes steps] k {1 2} cy [list [expr {$y + 62.85}] [expr {$y + 50}]] {
+        lassign [lindex $ends_at [expr {2 * $k - 1}]] ax ay
+        lassign [lindex $ends_at [expr {2 * $k}]] bx by
+        wire m2 $ax $ay $bx $by
+        set node [expr {($ay + $by) / 2}]
+        mim mix_ca$k $cx $cy $size [list -1 [expr {$node - $cy}]] {1 0}
+        lassign [end mix_ca$k top] tx ty
+        wire m2 $rx $node $tx $ty
+    }
+    rect m5 [expr {$cx - 0.15}] [expr {$y + 50}] [expr {$cx + 0.15}] [expr {$y + 62.85}]
+    set edge [expr {$cx - [dict get [lindex [dict get $mixer_sizes steps] 1] w] / 2.0 - 0.3}]
+    rect m5 [expr {$x + 30.2}] [expr {$y + 49.35}] $edge [expr {$y + 49.65}]
+    lassign [lindex $ends_at end] px py
+    set track_end [expr {$last + 0.8}]
+    wire m2 $px $py $px $rfp_y $track_end $rfp_y
+    via $track_end $rfp_y 2 3
+
+    # shunt from RF+ to RF-, folded beside the divider
+    lassign [folded mix_rs [expr {$x + 12.5}] [expr {$y + 40}] [dict get $mixer_sizes shunt]] near far
+    lassign $far px py
+    wire m2 $px $py $px [expr {$py + 1.2}]
+    set py [expr {$py + 1.2}]
     via $px $py 2 3
-    wire m3 $px $py $x $py
-    dict set pins rf [list $x $py m3]
-    lassign [rise mix_ra R2 [expr {$y + 49.5}]] ax ay
-    lassign [at mix_rs R1] bx by
-    wire m2 $ax $ay $bx $by
-    via $bx $ay 2 3
-    wire m3 $bx $ay [dict get $trunks rfp] $ay
-    via [dict get $trunks rfp] $ay 3 4
-    wire m4 [dict get $trunks rfp] $ay [dict get $trunks rfp] [dict get $level rfp]
-    lassign [rise mix_rs R2 [expr {$y + 37}]] px py
+    wire m3 $px $py [dict get $trunks rfp] $py
+    via [dict get $trunks rfp] $py 3 4
+    wire m4 [dict get $trunks rfp] $py [dict get $trunks rfp] [dict get $level rfp]
+    lassign $near px py
+    set py [expr {$y + 34}]
+    wire m2 {*}$near $px $py
     via $px $py 2 3
     wire m3 $px $py [dict get $trunks rfm] $py
     via [dict get $trunks rfm] $py 3 4
