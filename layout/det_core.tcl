@@ -845,7 +845,6 @@ proc limiter_half {x yc s} {
     global limiter_sizes stage_pitch pair_height ends upper_lo
     set h [expr {$s > 0 ? "a" : "b"}]
     set yq [expr {$yc + $s * $pair_height}]
-    set lead [expr {$yc + $s * ($pair_height + 1.75)}]
     set dy [expr {1.75 * $s}]
     set vdd_rail [expr {$yc + $s * 16.5}]
     set vb_rail [expr {$yc + $s * 31.5}]
@@ -980,9 +979,9 @@ proc limiter_half {x yc s} {
         lappend points(right_$net) [list [dict get $column $net] $over]
     }
     lassign [end row_cdn$h bottom] px py
-    set lo [expr {($s > 0) == ($upper_lo eq "lon") ? "lon" : "lop"}]
+    set line [expr {($s > 0) == ($upper_lo eq "lon") ? "lon" : "lop"}]
     set gate row_mg$h
-    if {$lo eq "lop"} {
+    if {$line eq "lop"} {
         # mirrored, so that its single drain via faces the drain's side
         mos $gate sg13_lv_nmos 0.5 0.13 1 [expr {$rx - 1}] [expr {$yc + $s * 3.0}] {D right S left G left} \
             [expr {$s > 0 ? "h" : "180"}]
@@ -1000,7 +999,7 @@ proc limiter_half {x yc s} {
         via [dict get $column $net] $gy 2 3
         lappend points(right_$net) [list [dict get $column $net] $gy]
     }
-    if {$lo eq "lon"} {
+    if {$line eq "lon"} {
         lassign [end $gate B] gx gy
         wire m2 $gx $gy [dict get $column vdd] $gy
         via [dict get $column vdd] $gy 2 3
