@@ -734,10 +734,10 @@ set limiter_columns {
         mkb  n {w 1 l 1 nf 1}      {D kb G kb S vss}
         mks  p {w 1 l 2 nf 1}      {D kb G pd S vdd}
         mkm  p {w 3 l 2 nf 1}      {D kd G pd S vdd}
-        mqn  n {w 0.3 l 0.13 nf 1} {D tone G kd S vss}
+        mqn  n {w 1 l 0.13 nf 1}   {D tone G kd S vss}
         mqp  p {w 2 l 0.13 nf 1}   {D tone G kd S vdd}
-        msn  n {w 0.5 l 0.13 nf 1} {D quiet G tone S vss}
-        msp  p {w 1 l 0.13 nf 1}   {D quiet G tone S vdd}
+        msn  n {w 2 l 0.13 nf 1}   {D quiet G tone S vss}
+        msp  p {w 4 l 0.13 nf 1}   {D quiet G tone S vdd}
     }
     reference {
         rstn r {w 0.5 l 20}        {R1 vtn R2 vt}
@@ -750,8 +750,6 @@ set limiter_columns {
         mpd  p {w 4 l 0.5 nf 1}    {D pd G pd S vdd}
         mspt p {w 4 l 0.5 nf 1}    {D vtn G pd S vdd}
         msnt n {w 4 l 0.5 nf 1}    {D vtp G ib S vss}
-        mos  n {w 1 l 0.5 nf 1}    {D sl G ib S vss}
-        mpo  p {w 1 l 0.5 nf 1}    {D sh G pd S vdd}
     }
 }
 set far_columns {tone reference}
@@ -939,17 +937,26 @@ proc limiter_half {x yc s} {
     # channel of DC lines beside the driver
     set channel [expr {$xm + 8.0}]
     set k 0
-    foreach net {vss vdd vtn vtp quiet sl tone sh kn kp} {
+    foreach net {vss vdd vtn vtp quiet tone kn kp} {
         dict set column $net [expr {$channel + 0.8 * $k}]
         incr k
     }
     set points(right) $column
+    set line [expr {($s > 0) == ($upper_lo eq "lon") ? "lon" : "lop"}]
     lassign [end row_mn$h S] px py
-    wire m2 $px $py [dict get $column vss] $py
-    via [dict get $column vss] $py 2 3
-    lappend points(right_vss) [list [dict get $column vss] $py]
+    if {$line eq "lop"} {
+        set points(fn) [list $px $py]
+    } else {
+        wire m2 $px $py [dict get $column vss] $py
+        via [dict get $column vss] $py 2 3
+        lappend points(right_vss) [list [dict get $column vss] $py]
+    }
     foreach terminal {S B} {
         lassign [end row_mp$h $terminal] px py
+        if {$line eq "lon" && $terminal eq "S"} {
+            set points(hp) [list $px $py]
+            continue
+        }
         wire m2 $px $py [dict get $column vdd] $py
         via [dict get $column vdd] $py 2 3
         lappend points(right_vdd) [list [dict get $column vdd] $py]
@@ -960,7 +967,7 @@ proc limiter_half {x yc s} {
     via [dict get $column $net] $py 3 4
     lappend points(right_$net) [list [dict get $column $net] $py]
 
-    # bias resistors of the inverter's gates, and the gate that sets the rest state, past the channel
+    # bias resistors of the inverter's gates, past the channel
     set rx [expr {$channel + 0.8 * $k + 4.5}]
     set split [dict get $limiter_sizes split]
     foreach cap {cdn cdp} net {vtn vtp} {
@@ -968,7 +975,6 @@ proc limiter_half {x yc s} {
         set name row_rd$cap$h
         lassign [folded $name $rx [expr {$py + $s * 4.28}] $split $flip] near far
         lassign $near nx ny
-        set near_at($cap) $nx
         wire m4 $px $py $nx $py
         via $nx $ny 2 4
         lassign $far fx fy
@@ -978,35 +984,74 @@ proc limiter_half {x yc s} {
         via [dict get $column $net] $over 2 3
         lappend points(right_$net) [list [dict get $column $net] $over]
     }
-    lassign [end row_cdn$h bottom] px py
-    set line [expr {($s > 0) == ($upper_lo eq "lon") ? "lon" : "lop"}]
-    set gate row_mg$h
-    if {$line eq "lop"} {
-        # mirrored, so that its single drain via faces the drain's side
-        mos $gate sg13_lv_nmos 0.5 0.13 1 [expr {$rx - 1}] [expr {$yc + $s * 3.0}] {D right S left G left} \
-            [expr {$s > 0 ? "h" : "180"}]
-        set rest {quiet sl}
-    } else {
-        mos $gate sg13_lv_pmos 1 0.13 1 [expr {$rx - 1}] [expr {$yc + $s * 3.0}] {D right S left G left B left} $flip
-        set rest {tone sh}
-    }
-    lassign [end $gate D] dx dy2
-    via $dx $dy2 2 4
-    wire m4 $dx $dy2 $dx $py $near_at(cdn) $py
-    foreach terminal {G S} net $rest {
-        lassign [end $gate $terminal] gx gy
-        wire m2 $gx $gy [dict get $column $net] $gy
-        via [dict get $column $net] $gy 2 3
-        lappend points(right_$net) [list [dict get $column $net] $gy]
-    }
-    if {$line eq "lon"} {
-        lassign [end $gate B] gx gy
-        wire m2 $gx $gy [dict get $column vdd] $gy
-        via [dict get $column vdd] $gy 2 3
-        lappend points(right_vdd) [list [dict get $column vdd] $gy]
-    }
     set points(emitters) [list $emitter(0) $emitter(1) $emitter(2)]
     return [array get points]
+}
+
+# The drivers' footer and header with their ties, in the band that the centre line leaves between the bias
+# resistors. Each stands just past the channel at its driver's side of the line, its drain strap reached on
+# metal3 at the channel's edge and carried on to its tie. Metal2 takes their other terminals back to the
+# channel, and metal4 the ties'. Returns the landings by net.
+set rest_sizes {
+    footer {w 2 l 0.13 nf 16}
+    header {w 4 l 0.13 nf 16}
+    tie    {w 0.5 l 0.13 nf 1}
+}
+
+proc rest_band {yc column fn hp s} {
+    global rest_sizes
+    set edge [expr {[tcl::mathfunc::max {*}[dict values $column]] + 0.8}]
+    set landings {}
+
+    # footer under LOP's nMOS, its gate towards the centre line to keep clear of fn
+    set flip [expr {$s < 0 ? "" : "v"}]
+    mos row_mfn sg13_lv_nmos {*}[dict values [dict get $rest_sizes footer]] [expr {$edge + 6.47}] \
+        [expr {$yc + $s * 3.9}] {D left S left G left} $flip
+    # header over LON's pMOS, on the other side of the line
+    set flip_h [expr {$s < 0 ? "" : "v"}]
+    mos row_mhp sg13_lv_pmos {*}[dict values [dict get $rest_sizes header]] [expr {$edge + 7.47}] \
+        [expr {$yc - $s * 3.6}] {D left S left G left B left} $flip_h
+
+    # drains to the drivers' sources
+    foreach device {mfn mhp} source [list $fn $hp] {
+        lassign [end row_$device D] dx dy
+        lassign $source px py
+        via $dx $dy 2 3
+        wire m3 $dx $dy $dx $py
+        via $dx $py 2 3
+        wire m2 $dx $py $px $py
+    }
+    foreach device {mfn mfn mhp mhp mhp} terminal {S G S G B} net {vss tone vdd quiet vdd} {
+        lassign [end row_$device $terminal] px py
+        set tx [dict get $column $net]
+        wire m2 $px $py $tx $py
+        via $tx $py 2 3
+        lappend landings $net [list $tx $py]
+    }
+
+    # ties beside them on the drain straps
+    foreach device {mfn mhp} tie {mtf mth} kind {sg13_lv_pmos sg13_lv_nmos} gate {tone quiet} \
+            supply {vdd vss} step {13.35 14.35} {
+        lassign [end row_$device D] dx dy
+        set flip [expr {$s < 0 ? "" : "v"}]
+        set sides {D left G left S right}
+        if {$kind eq "sg13_lv_pmos"} {lappend sides B right}
+        mos row_$tie $kind {*}[dict values [dict get $rest_sizes tie]] [expr {$edge + $step}] $dy $sides $flip
+        foreach terminal {G S} net [list $gate $supply] {
+            lassign [end row_$tie $terminal] px py
+            via $px $py 2 4
+            set tx [dict get $column $net]
+            wire m4 $px $py $tx $py
+            via $tx $py 3 4
+            lappend landings $net [list $tx $py]
+        }
+        if {$kind eq "sg13_lv_pmos"} {
+            lassign [end row_$tie S] sx sy
+            lassign [end row_$tie B] bx by
+            wire m2 $sx $sy $bx $by
+        }
+    }
+    return $landings
 }
 
 # The tails: three rows under each pair, drains reached from the emitters above, gates and sources on rails
@@ -1232,6 +1277,12 @@ proc limiter {x yc} {
     array set above [limiter_half $x $yc 1]
     array set below [limiter_half $x $yc -1]
     lassign [limiter_tails $x [expr {$yc - 33}]] tails tail_rails
+    set lop_side [expr {$upper_lo eq "lon" ? -1 : 1}]
+    foreach {net point} [rest_band $yc $above(right) \
+            [expr {$lop_side < 0 ? $below(fn) : $above(fn)}] [expr {$lop_side < 0 ? $above(hp) : $below(hp)}] \
+            $lop_side] {
+        lappend above(right_$net) $point
+    }
 
     # tails to the emitters
     foreach top $above(emitters) bottom $below(emitters) tail $tails {
