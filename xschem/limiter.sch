@@ -395,7 +395,7 @@ C {lab_pin.sym} 1060 4590 0 0 {name=l257 lab=VDD}
 C {lab_pin.sym} 1020 4620 0 0 {name=l258 lab=wake}
 C {lab_pin.sym} 1060 4650 0 0 {name=l259 lab=pd}
 C {lab_pin.sym} 1060 4620 0 0 {name=l260 lab=VDD}
-T {wire loads, and MIM bottom plates at 0.01 fF/um2 of plate} -400 4860 0 0 0.2 0.2 {}
+T {wire loads at the drawn core's extracted node totals, rounded up; MIM bottom plates at 0.01 fF/um2 of plate} -400 4860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 5000 0 0 {name=CW_g1p model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 4970 0 0 {name=l261 lab=g1p}
 C {lab_pin.sym} 0 5030 0 0 {name=l262 lab=VSS}
@@ -417,34 +417,34 @@ C {lab_pin.sym} 1300 5030 0 0 {name=l272 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1560 5000 0 0 {name=CW_o3n model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1560 4970 0 0 {name=l273 lab=o3n}
 C {lab_pin.sym} 1560 5030 0 0 {name=l274 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1820 5000 0 0 {name=CW_g2p model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 5000 0 0 {name=CW_g2p model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1820 4970 0 0 {name=l275 lab=g2p}
 C {lab_pin.sym} 1820 5030 0 0 {name=l276 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2080 5000 0 0 {name=CW_g2n model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2080 5000 0 0 {name=CW_g2n model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2080 4970 0 0 {name=l277 lab=g2n}
 C {lab_pin.sym} 2080 5030 0 0 {name=l278 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2340 5000 0 0 {name=CW_g3p model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2340 5000 0 0 {name=CW_g3p model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2340 4970 0 0 {name=l279 lab=g3p}
 C {lab_pin.sym} 2340 5030 0 0 {name=l280 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 5240 0 0 {name=CW_g3n model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 5240 0 0 {name=CW_g3n model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 5210 0 0 {name=l281 lab=g3n}
 C {lab_pin.sym} 0 5270 0 0 {name=l282 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 260 5240 0 0 {name=CW_apn model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 5240 0 0 {name=CW_apn model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 260 5210 0 0 {name=l283 lab=apn}
 C {lab_pin.sym} 260 5270 0 0 {name=l284 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 5240 0 0 {name=CW_app model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 5240 0 0 {name=CW_app model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 520 5210 0 0 {name=l285 lab=app}
 C {lab_pin.sym} 520 5270 0 0 {name=l286 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 5240 0 0 {name=CW_ann model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 5240 0 0 {name=CW_ann model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 780 5210 0 0 {name=l287 lab=ann}
 C {lab_pin.sym} 780 5270 0 0 {name=l288 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 5240 0 0 {name=CW_anp model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 5240 0 0 {name=CW_anp model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1040 5210 0 0 {name=l289 lab=anp}
 C {lab_pin.sym} 1040 5270 0 0 {name=l290 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 5240 0 0 {name=CW_LOP model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 5240 0 0 {name=CW_LOP model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 1300 5210 0 0 {name=l291 lab=LOP}
 C {lab_pin.sym} 1300 5270 0 0 {name=l292 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1560 5240 0 0 {name=CW_LON model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1560 5240 0 0 {name=CW_LON model=cparasitic C=17f spiceprefix=X}
 C {lab_pin.sym} 1560 5210 0 0 {name=l293 lab=LON}
 C {lab_pin.sym} 1560 5270 0 0 {name=l294 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1820 5240 0 0 {name=CP_CIN model=cparasitic C=1f spiceprefix=X}
@@ -472,11 +472,17 @@ C {sg13g2_pr/cap_cpara.sym} 1040 5480 0 0 {name=CP_CDNN model=cparasitic C=0.6f 
 C {lab_pin.sym} 1040 5450 0 0 {name=l309 lab=ann}
 C {lab_pin.sym} 1040 5510 0 0 {name=l310 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1300 5480 0 0 {name=CP_CDNP model=cparasitic C=0.6f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1560 5480 0 0 {name=CW_fn model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1560 5480 0 0 {name=CW_fn model=cparasitic C=14f spiceprefix=X}
 C {lab_pin.sym} 1560 5450 0 0 {name=l313 lab=fn}
 C {lab_pin.sym} 1560 5510 0 0 {name=l314 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1820 5480 0 0 {name=CW_hp model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1820 5480 0 0 {name=CW_hp model=cparasitic C=22f spiceprefix=X}
 C {lab_pin.sym} 1820 5450 0 0 {name=l315 lab=hp}
 C {lab_pin.sym} 1820 5510 0 0 {name=l316 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2080 5480 0 0 {name=CW_kp model=cparasitic C=19f spiceprefix=X}
+C {lab_pin.sym} 2080 5450 0 0 {name=l317 lab=kp}
+C {lab_pin.sym} 2080 5510 0 0 {name=l318 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2340 5480 0 0 {name=CW_kn model=cparasitic C=13f spiceprefix=X}
+C {lab_pin.sym} 2340 5450 0 0 {name=l319 lab=kn}
+C {lab_pin.sym} 2340 5510 0 0 {name=l320 lab=VSS}
 C {lab_pin.sym} 1300 5450 0 0 {name=l311 lab=anp}
 C {lab_pin.sym} 1300 5510 0 0 {name=l312 lab=VSS}

@@ -71,21 +71,21 @@ C {lab_pin.sym} 800 210 0 0 {name=l23 lab=rfm}
 C {lab_pin.sym} 760 240 0 0 {name=l24 lab=LOP}
 C {lab_pin.sym} 800 270 0 0 {name=l25 lab=IFP}
 C {lab_pin.sym} 800 240 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CW_rfp model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CW_rfp model=cparasitic C=11f spiceprefix=X}
 C {lab_pin.sym} 0 450 0 0 {name=l27 lab=rfp}
 C {lab_pin.sym} 0 510 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 260 480 0 0 {name=CW_rfm model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 480 0 0 {name=CW_rfm model=cparasitic C=17f spiceprefix=X}
 C {lab_pin.sym} 260 450 0 0 {name=l29 lab=rfm}
 C {lab_pin.sym} 260 510 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 480 0 0 {name=CW_IFP model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 480 0 0 {name=CW_IFP model=cparasitic C=12f spiceprefix=X}
 C {lab_pin.sym} 520 450 0 0 {name=l31 lab=IFP}
 C {lab_pin.sym} 520 510 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 780 480 0 0 {name=CW_IFN model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 480 0 0 {name=CW_IFN model=cparasitic C=11f spiceprefix=X}
 C {lab_pin.sym} 780 450 0 0 {name=l33 lab=IFN}
 C {lab_pin.sym} 780 510 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 480 0 0 {name=CW_rfa model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1040 480 0 0 {name=CW_rfa model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 1040 450 0 0 {name=l200 lab=rfa}
 C {lab_pin.sym} 1040 510 0 0 {name=l201 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 480 0 0 {name=CW_rfb model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1300 480 0 0 {name=CW_rfb model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1300 450 0 0 {name=l202 lab=rfb}
 C {lab_pin.sym} 1300 510 0 0 {name=l203 lab=VSS}
