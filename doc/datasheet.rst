@@ -80,49 +80,48 @@ The decimator (READING, VALID, RST_N) is not built yet.
 Figures
 -------
 
-Every figure is from the schematic (transistors, estimated wire loads) unless it says extracted. "CI" is the
-clean-clone ``.ci/run`` of commit c9ba8f6; "cal" is ``signoff sim signoff/emetrim.toml calibration`` of the
-same sources; "core" is ``signoff run signoff/det_core.toml`` of the same commit in a clean clone. Corners
-are tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs);
-the limiter and integrator rows also ran at the other temperature end of each corner, given after the slash.
+Every figure is from the schematic (transistors, estimated wire loads) unless it says extracted. "run" is
+``signoff run signoff/emetrim.toml`` of commit 3a651d8 in a clean clone, with the npn13G2 limiter and the wire
+loads estimated before they were raised to the drawn core's; "lim" is the limiter bench at each point on commit
+9b11690, with the raised estimates; "core" is the ``core`` bench on the extracted core of commit af9ed95, drawn
+before the LO's footer and header. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and
+fast (ff, 1.32 V, 125 C, passives bcs); the limiter rows also ran at the other temperature end of each corner,
+given after the slash. A figure given only under tt and marked worst is the worst over every corner and
+temperature.
 
 ========================================== ================ ================ ================ ===============
 Figure (run)                               tt               slow             fast             Specification
 ========================================== ================ ================ ================ ===============
-Whole circuit, gain at 120 mV (CI)         0.317 V/V        0.0082 V/V       0.303 V/V        0.15 to 0.6
-Whole circuit, count error at 120 mV (CI)  0.0010           0.0023           0.0027           at most 2
-Whole circuit, count error at 250 mV (CI)  0.0071                                             at most 2
-Supply current, 120 mV tone (CI)           2.33 mA          2.00 mA          2.82 mA          at most 2.6 (tt)
-Conversion gain at 100 mV (cal)            0.307      -0.045 V/V       0.307    0.15 to 0.6
-Calibrated read error, worst tone (cal)    0.86       4.18 dB          0.66     at most 0.4
-Reading moved by a 4-cycle shift (cal)     2.1 uV     189 uV           6.7 uV
-Core gain at 100 mV, extracted (core)      0.0021 V/V       0.0059 V/V       0.0011 V/V       0.15 to 0.6
-Limiting loss, -40 / 125 C (CI)            1.45 / 3.78 dB   1.58 / 4.33 dB   1.65 / 3.88 dB   at most 0.2
-Limiter gain at 2.4 GHz, -40 / 125 C (CI)  28.0 / 21.8 dB   25.4 / 19.3 dB   29.2 / 22.6 dB
-AM-PM, 50 to 250 mV, -40 / 125 C (CI)      36.5 / 36.6 deg  51.7 / 43.0 deg  23.1 / 26.2 deg
-Phi at the mixer, -40 / 125 C (CI)         9.1 / 13.2 deg   -38.8 / -25.5    39.6 / 38.4
-LO high / low at 50 mV, -40 C (CI)         1.245 / -0.025 V 1.146 / -0.047 V 1.349 / -0.015 V
-Tone-off LON / LOP, -40 C (CI)             0.000 / 1.200 V  0.003 / 1.080 V  0.006 / 1.320 V
-Limiter current, -40 / 125 C (CI)          1.97 / 2.15 mA   1.75 / 1.89 mA   2.25 / 2.47 mA
-OTA margin, lower phase, -40 / 125 C (CI)  69.8 / 67.0 deg  71.8 / 68.1 deg  67.8 / 65.9 deg  at least 55
-CMFB margin, -40 / 125 C (CI)              79.2 / 81.6 deg  83.0 / 83.0 deg  80.1 / 81.0 deg  at least 45
-OTA DC gain, -40 / 125 C (CI)              64.2 / 58.6 dB   63.5 / 55.5 dB   64.5 / 59.0 dB
-Modulator count error, worst (CI)          0.073            0.150            1.11 (3 of 4)    at most 2
-Comparator decision at 1 mV (CI)           0.57 ns          1.69 ns          0.36 ns
-Kickback, peak (CI)                        0.18 to 3.19 mV  1.07 to 2.33 mV  0.06 to 1.70 mV
-Trim step (CI)                             0.39 to 0.60 mV  0.34 to 0.67 mV  0.35 to 1.07 mV
-Offset at mid-scale, before trim (CI)      -0.62 to 0.97 mV -0.52 to 1.72 mV -10.8 to 1.88 mV
-Offset after trim (CI)                     0.04 to 0.28 mV  0.02 to 0.23 mV  0.06 to 0.35 mV
-Residual offset after trim (CI)            0.47 LSB (6/10)  0.42 LSB (8/10)  0.57 LSB (5/10)  at most 1 LSB
-Tap capacitance (stretch, CI)              113 fF           114 fF           107 fF           at most 150
+Whole circuit, gain at 120 mV (run)        0.233 V/V        0.120 V/V        0.276 V/V        0.15 to 0.6
+Whole circuit, count error at 120 mV (run) 0.0044           0.0092           at most 0.0092   at most 2
+Whole circuit, count error at 250 mV (run) 0.0042                                             at most 2
+Supply current, 120 mV tone (run)          2.14 mA                                            at most 2.6 (tt)
+Conversion gain at 100 mV (run)            0.234 V/V        0.118 V/V        stopped          0.15 to 0.6
+Calibrated read error, worst tone (run)    0.13 dB          1.17 dB          stopped          at most 0.4
+Reading moved by a 4-cycle shift (run)     2.3 uV           14 uV
+Core gain at 100 mV, extracted (core)      0.250 V/V        0.154 V/V        0.293 V/V        0.15 to 0.6
+Limiting loss, -40 / 125 C (lim)           -0.13 / 0.27 dB  0.01 / 0.55 dB   -0.25 / -0.33 dB at most 0.2
+Limiter gain at 2.4 GHz, -40 / 125 C (lim) 36.9 / 34.1 dB   33.2 / 30.4 dB   39.8 / 36.6 dB
+AM-PM, 50 to 250 mV, -40 / 125 C (lim)     0.42 / 5.09 deg  1.83 / 2.80 deg  2.14 / 3.20 deg
+Phi at the mixer, -40 / 125 C (lim)        -48.6 / -44.6    -79.3 / stuck    -27.9 / -26.9
+LO high / low at 50 mV, -40 C (lim)        1.104 / 0.046 V  0.817 / 0.176 V  1.193 / 0.082 V
+Tone-off LON / LOP, -40 C (lim)            0.000 / 1.200 V  0.000 / 1.080 V  0.000 / 1.320 V
+LO duty cost at 50 mV, -40 / 125 C (lim)   0.12 / 0.38 dB   0.76 dB / stuck  0.24 / 0.33 dB
+OTA margin, lower phase, worst (run)       65.7 deg                                           at least 55
+CMFB margin, worst (run)                   79.1 deg                                           at least 45
+Modulator count error, worst (run)         0.075 (1 of 4)   0.070            0.156 (2 of 4)   at most 2
+Residual offset after trim (run)           0.44 LSB (6/10)  0.45 LSB (9/10)  0.49 LSB (6/10)  at most 1 LSB
+Tap capacitance, worst (stretch, run)      258 fF                                             at most 150
 ========================================== ================ ================ ================ ===============
 
 A figure that names "k of n" counts only the runs that finished; the others stopped in ngspice with
-'timestep too small' at a comparator decision, and at fast four trim samples read a falling step from code 15
-to 16 because the comparator there clears some of its decisions. The offsets before and after trim are those
-of the mismatch samples whose search finished. At slow the whole macro, started from a supply ramp, does not
-detect: its limiter's LO does not switch the ring properly there, although the limiter bench, which starts
-from an operating point, limits at slow. That is open (see ``signoff/pending``).
+'timestep too small', at a clock-phase edge while the comparator is idle or in the limiter's npn devices.
+"stopped" means that the calibration's 250 mV tap run stopped so at fast, which leaves the row without a
+figure there. "stuck" means that at slow and 125 C the tone detector, slowed by the drawn core's loads on its
+inputs, had not released the LO's rest state within the limiter bench's 10 ns. The LO's phase at slow is
+what holds the slow conversion gain under 0.15: the bipolar stages lag about the same at every corner, but the
+one CMOS inverter a line lags 57 degrees at slow and -40 C against 14 at fast and 125 C. The ladder in the
+RF+ path that centres the phase loads RFIN, so the tap sees about 250 fF.
 
 Noise is not given yet. It will be an estimate from ``.noise`` plus kT/C, since ngspice has no periodic noise
 analysis and its devices are silent in a transient; it belongs to the model, which is not built yet.
@@ -131,7 +130,8 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench at the crossings of the specification's ranges, at the
-crossing's own temperature (``signoff/studies/crossings.toml``).
+crossing's own temperature (``signoff/studies/crossings.toml``). The record below is of the MOS limiter and the
+first comparator; it has not been run again with the npn13G2 limiter and the new comparator.
 
 =============================== ============= ============= ============= ============= =============
 Figure                          ss 1.08 V     ff 1.08 V     ff 1.32 V     ss, bcs       ff, wcs
@@ -158,7 +158,7 @@ Mismatch
 --------
 
 ``make mismatch-quick`` ran the limiter and tap_load benches over ten fixed-seed samples at tt
-(``signoff/studies/mismatch.toml``). The LO duty-cycle cost of the limiter's offset at 50 mV is 0 to
+(``signoff/studies/mismatch.toml``), with the MOS limiter; it has not been run with the npn13G2 limiter. The LO duty-cycle cost of the limiter's offset at 50 mV is 0 to
 0.061 dB in nine samples and 0.243 dB in one, against the 0.05 dB of the error budget, and the tap arm's gain
 to RFIN differs from the test arm's by -0.0033 to +0.0033 dB. The calibration over the same ten samples
 (``make mismatch``) takes 60 to 90 CPU-minutes a sample and was not run.

@@ -457,3 +457,11 @@ Detector output inverter at fast and 125 C
 PTAT split bias for the pMOS gates
    It centred the LO duty hot (0.03 to 0.06 dB) but dropped the LO high at slow and -40 C to 0.865 V, 1.44
    dB of duty. A half-PTAT mix still cost 0.44 dB there. Not kept.
+
+Tone detector slowed by its drawn inputs
+   With the schematic's wire loads raised to the drawn core's (kp and kn 19 and 13 fF), the 5 x 5 um
+   coupling caps into the detector give it about 0.65 of its former input. At slow and 125 C with 50 mV the
+   detector's output is still rising at the end of the limiter bench's 10 ns, so the footer and header
+   stay shut and LOP and LON sit at their rest levels through the window; at tt and 125 C the limiting loss
+   rises from -0.11 to 0.27 dB for the same reason. Larger coupling caps or detector inputs nearer the
+   drivers are the fix; neither is in yet.

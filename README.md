@@ -22,35 +22,36 @@ TEST --[arm B]--+   rf_switch, SEL       +--> limiter: 3 CML stages + CMOS LO dr
 ## Results
 
 All figures below are from the schematic (transistors, estimated wire loads) unless the row says extracted.
-"CI" is the clean-clone `.ci/run` of commit c9ba8f6, in which the calibration bench ran out of its 30-minute
-limit at every corner; "cal" is `signoff sim signoff/emetrim.toml calibration` of the same sources with the
-limit raised, which is what CI now runs; "core" is `signoff run signoff/det_core.toml` of the same commit in a
-clean clone. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 125 C,
-passives bcs); rows that name both temperatures ran at -40 and 125 C at every corner. The verdict of both
-configurations is SIGNOFF OPEN: every miss is on the pending list.
+"run" is `signoff run signoff/emetrim.toml` of commit 3a651d8 in a clean clone, with the npn13G2 limiter and
+the wire-load estimates it had before they were raised to the drawn core's; "lim" is the limiter bench at each
+point on commit 9b11690, with the raised estimates; "core" is the `core` bench of `signoff/det_core.toml` on the
+extracted core of commit af9ed95, drawn before the LO's footer and header. Corners: tt (1.20 V, 27 C), slow (ss,
+1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 125 C, passives bcs); rows that name both temperatures ran at -40
+and 125 C at every corner. Both configurations end SIGNOFF OPEN: every miss is on the pending list.
 
 | Row | Specification | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| chain_range, count error at 250 mV | at most 2 counts (tt) | 0.0071 | | | met | CI |
-| supply_current, 120 mV tone | at most 2.6 mA (tt) | 2.33 mA | | | met | CI |
-| chain_gain, 120 mV at the tap | 0.15 to 0.6 V/V | 0.317 | 0.0082 | 0.303 | pending (slow) | CI |
-| chain_count, 120 mV | at most 2 counts | 0.0010 | 0.0023 | 0.0027 | met | CI |
-| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.307 | -0.045 | 0.307 | pending (slow) | cal |
-| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.86 | 4.18 | 0.66 | pending | cal |
-| residual_offset after trim, 30 samples | at most 1 LSB | 0.47 (6 of 10) | 0.42 (8 of 10) | 0.57 (5 of 10) | pending | CI |
-| limiter_full, -40 / 125 C | at most 0.2 dB | 1.45 / 3.78 | 1.58 / 4.33 | 1.65 / 3.88 | pending | CI |
-| modulator_count, 4 inputs | at most 2 counts | 0.073 | 0.150 | 1.11 (3 of 4) | pending | CI |
-| ota_phase_margin, -40 / 125 C, lower of both phases | at least 55 deg | 69.8 / 67.0 | 71.8 / 68.1 | 67.8 / 65.9 | met | CI |
-| cm_phase_margin, -40 / 125 C | at least 45 deg | 79.2 / 81.6 | 83.0 / 83.0 | 80.1 / 81.0 | met | CI |
-| tap_load (stretch) | at most 150 fF | 113.3 | 113.7 | 106.9 | met, gates nothing | CI |
-| core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.0021 | 0.0059 | 0.0011 | pending | core |
+| chain_range, count error at 250 mV | at most 2 counts (tt) | 0.0042 | | | met | run |
+| supply_current, 120 mV tone | at most 2.6 mA (tt) | 2.14 mA | | | met | run |
+| chain_gain, 120 mV at the tap | 0.15 to 0.6 V/V | 0.233 | 0.120 | 0.276 | pending (slow) | run |
+| chain_count, 120 mV | at most 2 counts | 0.0044 | 0.0092 | 0.0044 to 0.0092 | met | run |
+| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.234 | 0.118 | stopped | pending | run |
+| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.13 | 1.17 | stopped | pending | run |
+| residual_offset after trim, 30 samples | at most 1 LSB | 0.44 (6 of 10) | 0.45 (9 of 10) | 0.49 (6 of 10) | pending | run |
+| limiter_full, -40 / 125 C | at most 0.2 dB | -0.13 / 0.27 | 0.01 / 0.55 | -0.25 / -0.33 | pending | lim |
+| modulator_count, 4 inputs | at most 2 counts | 0.075 (1 of 4) | 0.070 | 0.156 (2 of 4) | pending | run |
+| ota_phase_margin, -40 / 125 C, lower of both phases | at least 55 deg | 65.7 to 71.7 deg over all points | | | met | run |
+| cm_phase_margin, -40 / 125 C | at least 45 deg | 79.1 to 83.0 deg over all points | | | met | run |
+| tap_load (stretch) | at most 150 fF | 246 to 258 fF over corners | | | missed, gates nothing | run |
+| core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.250 | 0.154 | 0.293 | see pending | core |
 | model_read_error, model_agreement, drift | | | | | not built | |
 | decimator rows | | | | | not built | |
 
-A figure that names "k of n" is the worst of the runs that finished; the others stopped in ngspice, or the trim
-search met a falling step. The drawn core passes DRC and LVS (158 devices, 11 ports), and its layout fault is
-caught; its extracted gain is near zero because the drawn limiter carries 44 to 130 fF on its RF nodes, so the
-macro's benches still simulate the schematic cells.
+A figure that names "k of n" is the worst of the runs that finished; the others stopped in ngspice with
+'timestep too small', at a clock-phase edge or in the limiter's npn devices. "stopped" means that the 250 mV
+tap run of the calibration stopped so, and the row has no figure there. The drawn core passes DRC and LVS (131
+devices, 11 ports) and its layout fault is caught. The RF+ ladder that centres the LO phase loads RFIN, so the
+tap now sees about 250 fF.
 
 Rows not yet met, and every part of the specification not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints. The datasheet (`doc/datasheet.rst`) has the per-corner figures, the
