@@ -921,7 +921,7 @@ proc limiter_half {x yc s} {
     lassign [end row_mp$h G] gx gy
     wire m2 $px $py $px $gy $gx $gy
 
-    # output on metal3 between the drains, down to its metal5 lead near the centre line
+    # output on metal3 between the drains, down to its metal5 stub near the centre line
     set lo [expr {$xm + 6.625}]
     set out [expr {$yc + $s * 3.0}]
     foreach device {mn mp} {
