@@ -1,8 +1,11 @@
+import itertools
+import math
+
 import numpy as np
 import pytest
 
 from calibrate import PERIOD, WINDOW_START, charge_terms, deck, evaluate, integrating_cap_size, read_tone, read_waves, report
-from calibration import CalibrationError, amplitude, error_db, solve, worst_error_db
+from calibration import CalibrationError, amplitude, counts_per_volt, error_db, quantisation_error_db, solve, worst_error_db
 from synthetic import filtered_output
 from waves import MeasureError
 LEVELS = {"cal_low": 0.1, "cal_high": 0.186, "tap_1": 0.05, "tap_2": 0.12, "tap_3": 0.25}
@@ -159,3 +162,72 @@ def test_a_tone_with_a_missing_or_garbled_input_fails(tmp_path):
         read_waves(tmp_path, "tap_3")
     with pytest.raises(MeasureError):
         read_waves(tmp_path, "cal_low")
+
+
+# DR-5: quantisation of the three readings at 50 mV and Gconv 0.3
+
+
+def skewed_estimate(tap_error, low_error, high_error, level=0.05, conversion_gain=0.3):
+    slope = counts_per_volt(conversion_gain)
+    gain, offset = solve(slope * 0.1 + low_error, slope * 0.186 + high_error)
+    return amplitude(slope * level + tap_error, gain, offset)
+
+
+def closed_form_db(tap_error, mean_error):
+    """The two extreme estimates at 50 mV: the tap reading and R1 pull one way and R2 the other, and R1
+    also moves the gain."""
+    slope = 0.3 * 4096 / 0.4
+    below, span = slope * (0.05 - 0.1), slope * 0.086
+    low = 0.1 + 0.086 * (below - tap_error - mean_error) / (span - 2 * mean_error)
+    high = 0.1 + 0.086 * (below + tap_error + mean_error) / (span + 2 * mean_error)
+    return max(-20 * math.log10(low / 0.05), 20 * math.log10(high / 0.05))
+
+
+def test_counts_per_volt_at_the_plan_gain():
+    assert counts_per_volt(0.3) == pytest.approx(3072)
+    assert counts_per_volt(0.55) == pytest.approx(5632)
+
+
+def test_single_window_errors_of_two_counts():
+    # Every sign order of +-2 counts on R, R1 and R2, each a single window as before the fix.
+    errors = [abs(error_db(skewed_estimate(*signs), 0.05)) for signs in itertools.product((-2, 2), repeat=3)]
+    worst, signs = quantisation_error_db(0.05, 0.3, 2, 2, windows=1)
+    assert worst == pytest.approx(max(errors), rel=1e-12)
+    assert worst == pytest.approx(closed_form_db(2, 2), rel=1e-12)
+    assert worst == pytest.approx(0.3710, abs=1e-4)
+    assert signs == (-1, 1, -1)
+
+
+def test_eight_window_points_meet_the_budget_line():
+    # The budget line: one count on R and on each calibration point's sum of 8 windows.
+    worst, signs = quantisation_error_db(0.05, 0.3, 1, 1)
+    assert worst == pytest.approx(closed_form_db(1, 1 / 8), rel=1e-12)
+    assert worst == pytest.approx(0.0722, abs=1e-4)
+    assert worst <= 0.08
+    errors = [abs(error_db(skewed_estimate(tap, low / 8, high / 8), 0.05)) for tap, low, high in itertools.product((-1, 1), repeat=3)]
+    assert worst == pytest.approx(max(errors), rel=1e-12)
+
+
+def test_two_count_errors_on_the_sums_exceed_the_budget_line():
+    # Two counts on R as well as on each sum is 0.145 dB, so the line holds only because a single
+    # window of the first-order modulator is within one count.
+    worst, _ = quantisation_error_db(0.05, 0.3, 2, 2)
+    assert worst == pytest.approx(closed_form_db(2, 2 / 8), rel=1e-12)
+    assert worst == pytest.approx(0.1452, abs=1e-4)
+
+
+def test_the_worst_side_depends_on_the_tone():
+    # At 50 mV the low side is worst, at 250 mV the high side, and neither is the other's mirror.
+    assert quantisation_error_db(0.05, 0.3, 2, 2, windows=1)[1] == (-1, 1, -1)
+    worst, signs = quantisation_error_db(0.25, 0.3, 2, 2, windows=1)
+    assert signs == (1, 1, -1)
+    assert worst == pytest.approx(error_db(skewed_estimate(2, 2, -2, level=0.25), 0.25), rel=1e-12)
+    assert worst > abs(error_db(skewed_estimate(-2, -2, 2, level=0.25), 0.25))
+
+
+def test_swapped_calibration_points_have_no_gain():
+    slope = counts_per_volt(0.3)
+    with pytest.raises(CalibrationError):
+        solve(slope * 0.186, slope * 0.1)
+    gain, offset = solve(slope * 0.1 + 2048, slope * 0.186 + 2048)
+    assert (gain, offset) == (pytest.approx(slope), pytest.approx(2048))
