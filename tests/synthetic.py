@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from modulator import readings
+
 
 def modulate(vin, cycles, period=62.5e-9, fullscale=0.2, gain=0.5, state=0.0, points=40, vdd=1.2, ripple=0.0):
     """Time, DOUT, input and integrator waveforms. DOUT is the decision made from the state at the
@@ -50,3 +52,55 @@ def filtered_output(vin, cycles, period=62.5e-9, integrator_term=0.072, output_t
     bump = target - (edges[:-1] + jumps / 2)
     vout = edges[index] + jumps[index] * np.where(time >= cycles * period, 1.0, phase) + bump[index] * (1 - np.cos(2 * np.pi * phase))
     return time, vout, integrator
+
+
+class ModulatorPart:
+    """A part whose READING comes from the bit-level modulator. The modulator input is the detector's
+    output (gain times the tone level, plus the tone-off offset) plus the trim DAC's output. The DAC steps
+    by step volts a code, centred between codes 15 and 16, and dnl maps a code to the extra width, in LSB,
+    of the step that reaches it. The integrator state carries from one read to the next."""
+
+    def __init__(self, offset=0.0, step=0.5e-3, gain=0.3, dnl=None, direction=1, leak=0.0, tap_gain=None):
+        self.offset, self.step, self.gain, self.direction, self.leak = offset, step, gain, direction, leak
+        self.tap_gain = gain if tap_gain is None else tap_gain
+        self.dnl = dict(dnl or {})
+        self.state = 0.0
+        self.calls = []
+
+    def trim(self, code):
+        extra = sum(width for boundary, width in self.dnl.items() if boundary <= code)
+        return self.direction * self.step * (code - 15.5 + extra)
+
+    def input(self, select, level, code):
+        return (self.gain if select == "test" else self.tap_gain) * level + self.offset + self.trim(code)
+
+    def read(self, select, level, code, windows):
+        self.calls.append((select, level, code, windows))
+        counts, self.state = readings(self.input(select, level, code), windows, leak=self.leak, state=self.state)
+        return counts
+
+
+class ScriptedPart:
+    """A part whose windows come from a function of (select, level, code, window index), for exact counts
+    and for faults."""
+
+    def __init__(self, count):
+        self.count = count
+        self.calls = []
+
+    def read(self, select, level, code, windows):
+        self.calls.append((select, level, code, windows))
+        return [self.count(select, level, code, index) for index in range(windows)]
+
+
+class FaultyPart:
+    """Another part's readings with one call's answer replaced."""
+
+    def __init__(self, part, call, answer):
+        self.part, self.call, self.answer = part, call, answer
+        self.calls = 0
+
+    def read(self, select, level, code, windows):
+        counts = self.part.read(select, level, code, windows)
+        self.calls += 1
+        return self.answer(counts) if self.calls == self.call + 1 else counts
