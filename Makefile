@@ -7,7 +7,7 @@ CONFIG := signoff/emetrim.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := rf_switch limiter mixer lpf
 
-.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick clean
+.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick production clean
 
 all: netlists
 
@@ -99,6 +99,15 @@ mismatch-quick: setup netlists
 	@mkdir -p build/studies
 	signoff sim signoff/studies/mismatch.toml limiter tap_load --corner tt --samples 10 \
 	    --out build/studies/mismatch_quick | tee build/studies/mismatch_quick.txt
+
+# Production trim and calibration of model parts at each corner and four fixed-seed mismatch samples,
+# outside CI. Each part gets its own JSON, and a part that fails leaves none.
+PRODUCTION_CORNERS := tt slow fast
+PRODUCTION_SAMPLES := 0 1 2 3
+
+production: setup
+	@test -f model/part.py || { echo "production: model/part.py is missing, so there are no parts to trim" >&2; exit 1; }
+	python3 model/production.py --corners $(PRODUCTION_CORNERS) --samples $(PRODUCTION_SAMPLES) --out build/production
 
 clean:
 	rm -rf build

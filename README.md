@@ -87,6 +87,27 @@ core, which must fail `chain_gain`; it takes too long for CI. Outside CI, `make 
 the specification's ranges, and `make mismatch` (or `make mismatch-quick`, without the calibration) runs ten
 fixed-seed samples at tt; both configurations are in `signoff/studies/` and their results are in the datasheet.
 
+### Production trim
+
+`make production` (outside CI) runs the production sequence of `model/production.py` on the model's parts at
+tt, slow and fast, four fixed-seed samples each. The sequence sees a part only through its readings: a
+five-reading binary search over TRIM with the tone off, a sixth reading on the other side of mid-scale, the
+nearer of the two codes kept, then the 100 and 186 mV calibration tones (each the mean of 8 windows) and three
+tap tones whose levels it is not told. Every part gets `build/production/<corner>_<sample>.json`, written
+whole or not at all, and `summary.txt` lists them. A part whose search ends at code 0 or 31, or whose
+readings are missing, short, out of range or not whole counts, is listed as failed and gets no file.
+
+| Field | Meaning |
+|---|---|
+| `trim_code` | kept TRIM code |
+| `search` | the five (code, reading) pairs of the search |
+| `neighbours` | the two codes either side of mid-scale, with their residuals in counts and in LSB of their own step |
+| `low`, `high` | R1 and R2, means of `low_windows` and `high_windows` |
+| `gain`, `offset` | G in counts per volt and O in counts |
+| `conversion_gain` | G as a conversion gain in V/V |
+| `tap_readings`, `estimates` | the three tap readings and their amplitudes in V |
+| `check` | the true levels, each estimate's error in dB and the worst |
+
 ## Layout of the repository
 
 | Folder | Contents |
