@@ -1,0 +1,2 @@
+# Fillers before detailed routing, so that the router sees them
+filler_placement $::env(FILL_CELLS)
