@@ -1,7 +1,8 @@
 # Decimator: 16 MHz CLK, IO against the same clock
 set period 62.5
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # DOUT comes from the comparator's latch on CLK, READING and VALID go to logic on CLK
 set_input_delay -max [expr {0.3 * $period}] -clock clk [get_ports dout]
