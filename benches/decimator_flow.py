@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
 RESULTS = Path("ihp-sg13g2") / "decimator" / "base"
 TIMEOUT = 1500
+LONGEST = 1000.0
 
 
 class FlowError(Exception):
@@ -27,6 +28,9 @@ def slack(text):
         if len(values) != 1:
             raise FlowError(f"{name} is printed {len(values)} times")
         found.append(float(values[0]))
+    # OpenSTA gives a path-less check a slack of about 1e30, so a figure that large means nothing was timed
+    if max(abs(value) for value in found) > LONGEST:
+        raise FlowError(f"a slack of {max(found)} ns means that no path was timed")
     return min(found)
 
 

@@ -2,6 +2,9 @@
 read_liberty $::env(TIMING_LIB)
 read_db $::env(TIMING_ODB)
 read_sdc $::env(TIMING_SDC)
+if {[llength [all_clocks]] != 1} {
+    error "the constraints define [llength [all_clocks]] clocks, not one"
+}
 set_propagated_clock [all_clocks]
 
 define_process_corner -ext_model_index 0 X

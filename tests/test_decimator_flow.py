@@ -36,6 +36,7 @@ def test_garbled_slack_fails():
     "setup_slack_ns = 41.6\n",
     "setup_slack_ns = 41.6\nhold_slack_ns = 0.3\nhold_slack_ns = 0.1\n",
     "setup_slack_ns = 41.6\nhold_slack_ns = nan\n",
+    "setup_slack_ns = 100000000000000001988462483865600.0000\nhold_slack_ns = 0.3\n",
     "[ERROR STA-0164] cannot read file\nsetup_slack_ns = 41.6\nhold_slack_ns = 0.3\n",
 ])
 def test_incomplete_timing_fails(text):
