@@ -49,7 +49,10 @@ xrm4 dm4 gr sm4 0 sg13_lv_nmos w=2u l=0.13u ng=1
 .control
 set num_threads=1
 let period = 1/2.4e9
-let wstart = 10e-9 - 4*period
+* The window is the last four periods of 30 ns. With the drawn core's loads the tone detector that
+* opens the LO's footer and header was still rising at 10 ns at slow and 125 C, and in the macro
+* each tone is held for microseconds.
+let wstart = 30e-9 - 4*period
 
 * threshold of each switch against source level
 dc vgr 0 1.2 1m
@@ -78,7 +81,7 @@ echo "gain_db = $&gain_db"
 foreach level 0 0.05 0.25
   alterparam amp=$level
   reset
-  tran 5.208333p 10n 0 10p
+  tran 5.208333p 30n 0 10p
   linearize v(xcore.rfin) v(xcore.lop) v(xcore.lon) v(xcore.xlim.o3p) v(xcore.xlim.o3n) v(xcore.xlim.apn) v(xcore.xlim.ann) v(xcore.xmix.rfp) v(xcore.xmix.rfm) v(xcore.ifp) v(xcore.ifn) v(xcore.xsw.gate_b) v(xcore.xsw.arm_b) v(vdd) i(vdd)
 
   * The linearized step is exactly 1/80 of a period, so the window holds four whole periods.

@@ -70,12 +70,44 @@ EN              in        0 powers the macro down
 TRIM0 to TRIM4  in        offset trim code, TRIM0 the LSB
 CLK             in        16 MHz modulator clock
 DOUT            out       modulator bit, one a clock cycle
+RST_N           in        decimator reset, asserted asynchronously, released synchronously
+READING[12:0]   out       ones counted in the last 4096 clock cycles (0 to 4096)
+VALID           out       high for one cycle when READING is loaded
 IBIAS           in        20 uA into the pin, the only bias source
 VREFP, VREFN    in        0.30 V and 0.10 V reference
 VDD, VSS        supply    1.08 to 1.32 V
 =============== ========= ===================================================================
 
-The decimator (READING, VALID, RST_N) is not built yet.
+Decimator
+---------
+
+``rtl/decimator.sv`` counts the ones on DOUT over windows of 4096 CLK cycles (a sinc1 filter) and loads the
+count into READING at the end of each window, with VALID high for that one cycle. READING holds until the next
+window. RST_N clears the counters at once, and its release passes through two flops, so the first window starts
+at the third rising CLK edge after RST_N rises. A window at 16 MHz lasts 256 us.
+
+Its testbench (``tb/decimator_tb.sv``, run by ``benches/decimator.py``) feeds DOUT streams that the bit-level
+modulator of the model makes for known inputs, including all-zero and all-one windows and a window that starts
+right after reset, and compares every reading and every VALID pulse with the model's own count. The reset
+test asserts RST_N between clock edges and counts output bits that are still unknown afterwards.
+``flow/run.sh`` takes the RTL through the PDK's stock OpenROAD-flow-scripts with the slow and fast Liberty
+corners, and times the routed database one corner at a time with a 5 % derate.
+
+======================================= ================================================
+Figure (``signoff sim`` of 88c92fb)     Value
+======================================= ================================================
+Testbench failures, 16 windows          0
+Output bits unknown after reset         0
+Worst slack, slow Liberty corner        0.346 ns (hold; setup 42.26 ns)
+Worst slack, fast Liberty corner        0.091 ns (hold; setup 42.99 ns)
+Violations after detailed routing       0
+Cells, routed                           203 (41 flops, 18 hold buffers), 3654 um2
+Die                                     123.7 um square, 48 % utilisation
+Flow time                               about 2 minutes on two threads
+======================================= ================================================
+
+The clock has 0.25 ns of setup and 0.1 ns of hold uncertainty, and DOUT and the outputs take 30 % of the
+period as IO delay. RST_N is a false path, since the synchroniser retimes its release.
 
 Figures
 -------

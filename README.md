@@ -66,6 +66,8 @@ cover them, and `doc/failures.rst` the designs that did not work on the way.
 | xschem | netlists the leaf schematics in `xschem/` |
 | Magic, KLayout (with its Python module) | draw the detector core from `layout/det_core.tcl` and add the rppd marker layer; signoff's DRC, LVS and extraction use them with netgen |
 | ngspice 45 | simulates the benches, with the PDK's PSP models |
+| Icarus Verilog | runs the decimator's self-checking testbench and reset test |
+| Yosys, OpenROAD-flow-scripts | take the decimator through the PDK's stock flow (`flow/run.sh`), and OpenSTA times the routed database at the slow and fast Liberty corners |
 | IHP SG13G2 PDK | device models, symbols and standard cells under `$PDK_ROOT/ihp-sg13g2` |
 | Python 3, numpy, pytest, klayout | the count, calibration and trim measurements and their tests, and the GDS marker step (`requirements.txt`) |
 
@@ -115,7 +117,8 @@ readings are missing, short, out of range or not whole counts, is listed as fail
 | `xschem/` | leaf cells: `rf_switch`, `limiter`, `mixer`, `lpf`, `trim_dac`, `bias`, `ota`, `cmfb`, `sc_integrator`, `comparator`, `clock_phases` |
 | `spice/` | the levels above them: `det_core.spice`, `modulator.spice`, `emetrim.spice` |
 | `benches/` | one ngspice deck a bench, and the Python measurements that some benches run after ngspice |
-| `model/` | the calibration arithmetic |
+| `model/` | the Python model: calibration arithmetic, the bit-level modulator and the production trim sequence |
+| `rtl/`, `tb/`, `flow/` | the decimator, its testbench, and its OpenROAD-flow-scripts configuration and script |
 | `layout/` | the Magic Tcl script that draws `det_core`, and the KLayout step that adds the rppd marker |
 | `signoff/` | the two configurations, the locked limits copies, the pending list, and `studies/` outside CI |
 | `tests/` | tests of the measurements (`cases/`, `fixtures/`, `faults/`) |
