@@ -463,5 +463,7 @@ Tone detector slowed by its drawn inputs
    coupling caps into the detector give it about 0.65 of its former input. At slow and 125 C with 50 mV the
    detector's output is still rising at the end of the limiter bench's 10 ns, so the footer and header
    stay shut and LOP and LON sit at their rest levels through the window; at tt and 125 C the limiting loss
-   rises from -0.11 to 0.27 dB for the same reason. Larger coupling caps or detector inputs nearer the
-   drivers are the fix; neither is in yet.
+   rises from -0.11 to 0.27 dB for the same reason. The bench, not the macro, was at fault here, since every
+   tone in the macro is held for microseconds. The limiter bench now reads the last four periods of 30 ns,
+   where the LO switches at every point (limiting loss -0.12 dB at tt and 125 C, 0.47 dB at slow and 125 C,
+   run of c93b7c3). How long the detector takes to release is not printed by any bench yet.
