@@ -7,7 +7,7 @@ CONFIG := signoff/emetrim.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := rf_switch limiter mixer lpf
 
-.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick production clean
+.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick production curves clean
 
 all: netlists
 
@@ -108,6 +108,16 @@ PRODUCTION_SAMPLES := 0 1 2 3
 production: setup
 	@test -f model/part.py || { echo "production: model/part.py is missing, so there are no parts to trim" >&2; exit 1; }
 	python3 model/production.py --corners $(PRODUCTION_CORNERS) --samples $(PRODUCTION_SAMPLES) --out build/production
+
+# The limiter's transfer at the three corners for the datasheet. doc/data/limiter_sweep.csv and
+# doc/limiter_transfer.png are written here and committed.
+curves: setup netlists
+	@mkdir -p build/studies
+	signoff sim signoff/studies/curves.toml limiter_sweep --corner tt,slow,fast \
+	    --out build/studies/curves | tee build/studies/curves.txt
+	python3 doc/plots.py limiter-data doc/data/limiter_sweep.csv $(foreach corner,tt slow fast,\
+	    $(corner)=build/studies/curves/spec/limiter_sweep/$(corner)/run.log)
+	python3 doc/plots.py limiter-plot doc/data/limiter_sweep.csv doc/limiter_transfer.png
 
 clean:
 	rm -rf build
