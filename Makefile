@@ -7,7 +7,7 @@ CONFIG := signoff/emetrim.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := rf_switch limiter mixer lpf
 
-.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick clean
+.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick sweep-level sweep-temperature clean
 
 all: netlists
 
@@ -99,6 +99,25 @@ mismatch-quick: setup netlists
 	@mkdir -p build/studies
 	signoff sim signoff/studies/mismatch.toml limiter tap_load --corner tt --samples 10 \
 	    --out build/studies/mismatch_quick | tee build/studies/mismatch_quick.txt
+
+# Model sweeps outside CI: one model bench run a corner, then the model alone. Results go to
+# build/sweeps and build/sweeps_temperature (level.csv, temperature.csv) and are quoted in the datasheet.
+SWEEP_CORNERS := tt slow fast
+SWEEP_TEMPS := -40 -10 27 60 90 125
+
+sweep-level: setup netlists
+	@mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.txt || exit 1; \
+	    cat build/sweeps/$$corner.txt; done
+	python3 model/sweep.py level build/sweeps
+
+sweep-temperature: setup netlists
+	@mkdir -p build/sweeps_temperature
+	@for corner in $(SWEEP_CORNERS); do \
+	    MODEL_TEMPS="$(SWEEP_TEMPS)" signoff sim $(CONFIG) model --corner $$corner --out build/sweeps_temperature/$$corner \
+	        > build/sweeps_temperature/$$corner.txt || exit 1; cat build/sweeps_temperature/$$corner.txt; done
+	python3 model/sweep.py temperature build/sweeps_temperature
 
 clean:
 	rm -rf build

@@ -465,3 +465,21 @@ Tone detector slowed by its drawn inputs
    stay shut and LOP and LON sit at their rest levels through the window; at tt and 125 C the limiting loss
    rises from -0.11 to 0.27 dB for the same reason. Larger coupling caps or detector inputs nearer the
    drivers are the fix; neither is in yet.
+
+Model
+-----
+
+Limiter runs of 10 ns read the rest state hot
+   The model's first limiter runs stopped at 10 ns like the limiter bench. At tt and 125 C the 250 mV run
+   still had LON high for only 23 % of the cycle there, because the tone detector had not released the LO's
+   rest state, and the model read that as a 2 dB drop of the gain. Runs of 20 and 40 ns agree within
+   0.1 degree of phase and one sample of duty cycle, so the model's limiter runs are 20 ns long and read
+   the last eight periods.
+
+Calibrated model reading at slow
+   At slow and -40 C the LO lags the tone at the mixer by 78 to 81 degrees (schematic), so the gain is
+   about 0.04 V/V and a degree of AM-PM moves the gain nearly six times as much as at tt, where the lag is
+   45 degrees. With 2.8 degrees of AM-PM the model's 50 mV tone reads 1.18 dB high against the 0.5 dB row,
+   all of it from the filtered output, and its gain agrees with the core's only within 12 %, since half a
+   degree of phase is 5 % there. This is the LO phase problem of the whole macro at slow, and bringing the
+   phase towards zero is the fix.
