@@ -123,8 +123,56 @@ what holds the slow conversion gain under 0.15: the bipolar stages lag about the
 one CMOS inverter a line lags 57 degrees at slow and -40 C against 14 at fast and 125 C. The ladder in the
 RF+ path that centres the phase loads RFIN, so the tap sees about 250 fF.
 
-Noise is not given yet. It will be an estimate from ``.noise`` plus kT/C, since ngspice has no periodic noise
-analysis and its devices are silent in a transient; it belongs to the model, which is not built yet.
+Model
+-----
+
+The Python model in ``model/`` follows the detector term by term. The ``model`` bench runs each block at the
+corner and at -40, 27 and 125 C: an AC run of the switch arm and the RF+ ladder, 20 ns limiter runs at 50, 100
+and 250 mV for the LO's phase and duty cycle, operating points of the core and trim DAC at all 32 codes, and
+the OTA's DC gain for the integrator's leak. The conversion gain is then::
+
+    Gconv(A) = (2/pi) * s(A) * k(A) * cos(phi(A)) * (sin(pi Dn) + sin(pi Dp)) / 2
+
+with s the switch arm's RFIN amplitude per volt of tone, k the ladder's attenuation to RF+, phi the LO against
+RF+ and Dn, Dp the duty cycles of LON and LOP, each read between the three levels on a curve in log(A). The
+filter draws no DC current, so the mixer and filter add no loss of their own in the model, and whatever the
+transistors lose beyond these terms shows as the gap to the core. ``model/part.py`` turns the filtered output
+into 4096-cycle counts with the bit-level modulator, whose integrator state carries from one reading to the
+next as on the chip. The bench calibrates a part as in production (each calibration point the mean of 8
+windows) and reads 50, 120 and 250 mV once each through TAP.
+
+The core's own gain comes from a 0.6 us run at 100 mV from the operating point. Three window means at 0.3,
+0.4 and 0.5 us are fitted with one exponential for the settled value. The core compared is the schematic
+one, because signoff hands the drawn ``det_core`` to every deck that instantiates it once it has a layout key,
+and the limiter, tap_load and chain benches would move with it.
+
+============================================ ============== ============== ============== ===============
+Figure (model bench of 3eef610, schematic)   tt             slow           fast           Specification
+============================================ ============== ============== ============== ===============
+Calibrated read error, worst tone (model)    0.21 dB        1.18 dB        0.26 dB        at most 0.5
+Filtered-output share of it (model)          0.23 dB        1.18 dB        0.32 dB
+Model gain at 100 mV                         0.173 V/V      0.039 V/V      0.238 V/V
+Core gain at 100 mV (schematic)              0.168 V/V      0.035 V/V      0.247 V/V
+Model against core                           3.0 %          12.0 %         3.8 %          at most 5
+Drift from a 27 C calibration (stretch)      0.85 dB        4.09 dB        0.29 dB        at most 1.5
+LO phase at 50 / 250 mV (limiter runs)       -45.0 / -46.4  -80.7 / -77.9  -27.2 / -30.3
+Offset at code 16, before trim               0.19 mV        0.15 mV        0.63 mV
+Offset after trim (code)                     0.19 mV (16)   0.15 mV (16)   0.03 mV (15)
+Trim LSB, worst DNL                          0.63 mV, 0.02  0.65 mV, 0.02  0.62 mV, 0.03
+Reading noise, 4096 cycles (estimate)        0.042 counts   0.035 counts   0.051 counts
+CPU time of the bench, of it the core run    208 s, 147 s   149 s, 100 s   221 s, 156 s
+============================================ ============== ============== ============== ===============
+
+The slow column is at -40 C and the fast column at 125 C, as their corners are; the LO phase at slow is
+taken at -40 C. The offsets are those of the nominal part (no mismatch draw): the core and trim DAC at code 16
+with the tone off, and at the nearest code. The part model adds a seeded draw with a sigma of 1.9 mV.
+
+Noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient.
+The core's output noise density comes from ``.noise`` at its operating point with the LO at rest, which
+misses the noise that the switching mixer folds down, and is weighted by the 4096-cycle window's
+sinc^2. The kit's rppd resistors do make thermal noise in ``.noise`` (1.00 times 4kTR for one 7.8 kOhm
+filter resistor, without KLU). The modulator adds kT/C of its 0.26 pF sampling capacitors, four samples a
+cycle. At tt that is 0.9 uV from the core and 4.0 uV from kT/C, against 98 uV a count.
 
 Crossings
 ---------

@@ -49,7 +49,8 @@ class Part:
         self.limiter_offset = limiter_offset
         self.dac = TrimDac(parameters.trim_outputs)
         self.mismatch = mismatch_offset(seed) if offset is None else offset
-        self.rng = np.random.default_rng(seed)
+        # Reading noise has its own stream, seeded for the nominal part too, so that a run repeats.
+        self.rng = np.random.default_rng([0 if seed is None else seed, 1])
         self.state = 0.0
 
     def conversion_gain(self, level):

@@ -20,12 +20,13 @@ CALIBRATION_TEMP = "27"
 
 
 def sweep_levels(low=0.050, high=0.250, step_db=1.0):
+    """Steps of step_db up from low, and high itself as the last level."""
     levels = []
     level = low
-    while level <= high * (1 + 1e-9):
+    while level < high * (1 - 1e-6):
         levels.append(level)
         level *= 10 ** (step_db / 20)
-    return levels
+    return levels + [high]
 
 
 def load(folder, corner):
@@ -90,7 +91,7 @@ def write(rows, path):
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         for row in rows:
-            writer.writerow({key: "unreadable" if value is None else (f"{value:.4f}" if isinstance(value, float) else value)
+            writer.writerow({key: "unreadable" if value is None else (f"{value:.4f}" if key.endswith("_db") else f"{value:g}" if isinstance(value, float) else value)
                              for key, value in row.items()})
     print(Path(path).read_text(), end="")
 
