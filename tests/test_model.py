@@ -208,3 +208,19 @@ def test_quantisation_within_its_budget_line():
 def test_swapped_calibration_points_fail():
     with pytest.raises(CalibrationError):
         solve(reading_of(0.186), reading_of(0.1))
+
+
+# sweeps
+
+def test_sweep_levels_step_by_one_db_to_250():
+    from sweep import sweep_levels
+    levels = sweep_levels()
+    assert len(levels) == 15 and levels[0] == 0.05 and levels[-1] == 0.25
+    assert 20 * math.log10(levels[1] / levels[0]) == pytest.approx(1.0)
+    assert 20 * math.log10(levels[-1] / levels[-2]) == pytest.approx(0.98, abs=0.01)
+
+
+def test_sweep_needs_its_runs(tmp_path):
+    from sweep import load
+    with pytest.raises(FileNotFoundError):
+        load(tmp_path, "tt")
