@@ -56,17 +56,19 @@ def run_all(folder, decks):
         while waiting and len(running) < PARALLEL:
             name, text = waiting.pop(0)
             (folder / f"{name}.sp").write_text(text)
-            log = open(folder / f"{name}.log", "w")
-            running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
+            # Notes on stderr can land inside a half-written stdout line, so they go to their own file.
+            log = (open(folder / f"{name}.log", "w"), open(folder / f"{name}.err", "w"))
+            running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log[0], stderr=log[1]), log)
         for name, (process, log) in list(running.items()):
             # wait4 rather than poll, so the run's own CPU time is kept
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid == 0:
                 continue
-            log.close()
+            for handle in log:
+                handle.close()
             del running[name]
             cpu[name] = usage.ru_utime + usage.ru_stime
-            text = (folder / f"{name}.log").read_text(errors="replace")
+            text = "".join((folder / f"{name}.{kind}").read_text(errors="replace") for kind in ("log", "err"))
             if os.waitstatus_to_exitcode(status) != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
                 failed.append(name)
         time.sleep(0.2)
