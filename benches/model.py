@@ -20,8 +20,10 @@ sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 from calibration import CALIBRATION_LEVELS, CHECK_LEVELS, CalibrationError, solve, worst_error_db  # noqa: E402
 from model_decks import (CORE_WINDOW, CORE_WINDOWS, LEVELS, core_deck, header_at, limiter_deck, ota_deck,  # noqa: E402
                          rf_deck, rppd_deck, trim_deck)
+from gain import am_pm_error_db, incomplete_limiting_db, limiter_offset_factor  # noqa: E402
+from lo import am_pm_deg  # noqa: E402
 from noise import reading_noise, sampling_noise, thermal_density, window_noise  # noqa: E402
-from offsets import nearest_code  # noqa: E402
+from offsets import nearest_code, offset_after_trim, offset_before_trim  # noqa: E402
 from part import BlockParameters, Part, ideal_reading  # noqa: E402
 from waves import MeasureError, read_columns, read_settings  # noqa: E402
 
@@ -148,12 +150,15 @@ def report_temperature(block, rf, limiter, temp):
     print(f"ladder_phase_ac_{label}_deg = {rf['ladder_phase_deg']:.3f}")
     for level in LEVELS:
         print(f"lo_phase_{tag(level)}mv_{label}_deg = {limiter[f'lo_phase_{tag(level)}']:.3f}")
-    print(f"am_pm_{label}_deg = {max(block.lo_phases_deg) - min(block.lo_phases_deg):.3f}")
-    loss = 20 * math.log10(limiter[f"o3_amplitude_{tag(LEVELS[-1])}"] / limiter[f"o3_amplitude_{tag(LEVELS[0])}"])
+    print(f"am_pm_{label}_deg = {am_pm_deg(block.lo_phases_deg):.3f}")
+    phases = [math.radians(phase) for phase in block.lo_phases_deg]
+    print(f"am_pm_gain_change_{label}_db = {am_pm_error_db(phases[0], phases[-1] - phases[0]):.4f}")
+    loss = incomplete_limiting_db(limiter[f"o3_amplitude_{tag(LEVELS[0])}"], limiter[f"o3_amplitude_{tag(LEVELS[-1])}"])
     print(f"limiting_loss_{label}_db = {loss:.4f}")
-    drive, offset = limiter[f"driver_drive_{tag(LEVELS[0])}"], limiter[f"driver_offset_{tag(LEVELS[0])}"]
-    cost = -20 * math.log10(math.sqrt(max(1 - (offset / drive) ** 2, 1e-12)))
-    print(f"lo_offset_cost_50mv_{label}_db = {cost:.4f}")
+    factor = limiter_offset_factor(limiter[f"driver_offset_{tag(LEVELS[0])}"], limiter[f"driver_drive_{tag(LEVELS[0])}"])
+    if not factor > 0:
+        raise MeasureError(f"at {temp:g} C the LO drivers' offset exceeds their 50 mV drive")
+    print(f"lo_offset_cost_50mv_{label}_db = {-20 * math.log10(factor):.4f}")
     print(f"ota_dc_gain_{label}_db = {block.ota_gain_db:.2f}")
     print(f"integrator_leak_{label} = {block.leak():.3e}")
 
@@ -261,10 +266,10 @@ def main():
     model_gain = part.conversion_gain(0.1)
     print(f"model_gain = {model_gain:.5f}")
     print(f"gain_error_pct = {100 * abs(model_gain / core_gain - 1):.3f}")
-    print(f"offset_before_trim_mv = {(part.dac.systematic_offset() + part.mismatch) * 1e3:.3f}")
+    print(f"offset_before_trim_mv = {offset_before_trim(part.dac, part.mismatch) * 1e3:.3f}")
     code = nearest_code(part.dac, part.mismatch)
     print(f"trim_code = {code}")
-    print(f"offset_after_trim_mv = {(part.dac.output(code) + part.mismatch) * 1e3:.3f}")
+    print(f"offset_after_trim_mv = {offset_after_trim(part.dac, part.mismatch, code) * 1e3:.3f}")
     print(f"trim_lsb_mv = {part.dac.lsb() * 1e3:.4f}")
     print(f"trim_dnl_max_lsb = {max(abs(part.dac.dnl())):.3f}")
     _, filtered = filtered_error(part, code)
@@ -277,6 +282,7 @@ def main():
     print(f"read_error_db = {worst:.4f}")
 
     report_drift(blocks, seed)
+
 
 if __name__ == "__main__":
     try:

@@ -483,3 +483,15 @@ Calibrated model reading at slow
    all of it from the filtered output, and its gain agrees with the core's only within 12 %, since half a
    degree of phase is 5 % there. This is the LO phase problem of the whole macro at slow, and bringing the
    phase towards zero is the fix.
+
+Run log lines split by solver notes
+   The trim DAC's operating points at fast needed gmin stepping for one code, and ngspice's notes about it,
+   written to stderr without buffering, landed inside the half-written stdout line of the code before. The
+   bench found no trim_output_20 and stopped. The model bench now writes stderr to a file of its own and
+   checks both for errors.
+
+Limiter mirror fault does not fail the model row
+   With the first stage's tail mirror at half ratio the AM-PM at tt grows from 1.5 to 7.5 degrees and the
+   core's gain at 100 mV rises by 6.5 %, but the model takes its LO phase and duty cycle from the same faulted
+   limiter, so its gain rises with it and model_agreement stays at 1.7 %. A fault inside a block that the
+   model measures moves both sides of that row alike.

@@ -1,12 +1,11 @@
 """One detector part at one corner and temperature: tone to filtered output to 4096-cycle counts."""
 
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from gain import conversion_gain, duty_cycle_factor, ladder_attenuation, limiter_offset_factor, switch_loss
-from lo import LevelCurve
+from lo import LevelCurve, lo_phase
 from modulator import CYCLES, FULLSCALE, readings
 from offsets import TrimDac, mismatch_offset
 
@@ -42,7 +41,7 @@ class Part:
         levels = parameters.levels
         self.switch = LevelCurve(levels, [switch_loss(a, level) for a, level in zip(parameters.rfin_amplitudes, levels, strict=True)])
         self.ladder = LevelCurve(levels, [ladder_attenuation(rf, rfin) for rf, rfin in zip(parameters.rf_amplitudes, parameters.rfin_amplitudes, strict=True)])
-        self.phase = LevelCurve(levels, np.radians(parameters.lo_phases_deg))
+        self.phase = lo_phase(parameters.lo_phases_deg, levels)
         duties = [(duty_cycle_factor(n) + duty_cycle_factor(p)) / 2 for n, p in zip(parameters.lon_duties, parameters.lop_duties, strict=True)]
         self.duty = LevelCurve(levels, duties)
         self.drive = LevelCurve(levels, parameters.limiter_drive) if parameters.limiter_drive else None
@@ -89,11 +88,3 @@ class Part:
 def ideal_reading(vin, fullscale=FULLSCALE):
     """Unquantised count of a held input, for the filtered-output share of an error."""
     return CYCLES * (1 + vin / fullscale) / 2
-
-
-def count_lsb(fullscale=FULLSCALE):
-    return 2 * fullscale / CYCLES
-
-
-def decibels(ratio):
-    return 20 * math.log10(ratio)
