@@ -102,13 +102,15 @@ mismatch-quick: setup netlists
 
 # Model sweeps outside CI: one model bench run a corner, then the model alone. Results go to
 # build/sweeps and build/sweeps_temperature (level.csv, temperature.csv) and are quoted in the datasheet.
+# signoff sim exits non-zero on a missed row, which must not stop the sweep; a run that made no block
+# parameters stops sweep.py instead.
 SWEEP_CORNERS := tt slow fast
 SWEEP_TEMPS := -40 -10 27 60 90 125
 
 sweep-level: setup netlists
 	@mkdir -p build/sweeps
 	@for corner in $(SWEEP_CORNERS); do \
-	    signoff sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.txt || exit 1; \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.txt; \
 	    cat build/sweeps/$$corner.txt; done
 	python3 model/sweep.py level build/sweeps
 
@@ -116,7 +118,7 @@ sweep-temperature: setup netlists
 	@mkdir -p build/sweeps_temperature
 	@for corner in $(SWEEP_CORNERS); do \
 	    MODEL_TEMPS="$(SWEEP_TEMPS)" signoff sim $(CONFIG) model --corner $$corner --out build/sweeps_temperature/$$corner \
-	        > build/sweeps_temperature/$$corner.txt || exit 1; cat build/sweeps_temperature/$$corner.txt; done
+	        > build/sweeps_temperature/$$corner.txt; cat build/sweeps_temperature/$$corner.txt; done
 	python3 model/sweep.py temperature build/sweeps_temperature
 
 clean:
