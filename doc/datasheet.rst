@@ -149,25 +149,52 @@ bench's 40 ps. The core compared is the schematic one, because signoff hands the
 and the limiter, tap_load and chain benches would move with it.
 
 ============================================ ============== ============== ============== ===============
-Figure (model bench of 3eef610, schematic)   tt             slow           fast           Specification
+Figure (model bench, schematic)              tt             slow           fast           Specification
 ============================================ ============== ============== ============== ===============
-Calibrated read error, worst tone (model)    0.21 dB        1.18 dB        0.26 dB        at most 0.5
+Calibrated read error, worst tone (model)    0.32 dB        1.18 dB        0.26 dB        at most 0.5
 Filtered-output share of it (model)          0.23 dB        1.18 dB        0.32 dB
 Model gain at 100 mV                         0.173 V/V      0.039 V/V      0.238 V/V
 Core gain at 100 mV (schematic)              0.168 V/V      0.035 V/V      0.247 V/V
 Model against core                           3.0 %          12.0 %         3.8 %          at most 5
-Drift from a 27 C calibration (stretch)      0.85 dB        4.09 dB        0.29 dB        at most 1.5
+Drift from a 27 C calibration (stretch)      0.85 dB        4.13 dB        0.29 dB        at most 1.5
 LO phase at 50 / 250 mV (limiter runs)       -45.0 / -46.4  -80.7 / -77.9  -27.2 / -30.3
 Offset at code 16, before trim               0.19 mV        0.15 mV        0.63 mV
 Offset after trim (code)                     0.19 mV (16)   0.15 mV (16)   0.03 mV (15)
 Trim LSB, worst DNL                          0.63 mV, 0.02  0.65 mV, 0.02  0.62 mV, 0.03
 Reading noise, 4096 cycles (estimate)        0.042 counts   0.035 counts   0.051 counts
-CPU time of the bench, of it the core run    208 s, 147 s   149 s, 100 s   221 s, 156 s
+CPU time of the bench, of it the core run    215 s, 154 s   160 s, 104 s   209 s, 146 s
 ============================================ ============== ============== ============== ===============
 
-The slow column is at -40 C and the fast column at 125 C, as their corners are; the LO phase at slow is
+The figures are from the model bench runs of ``make sweep-level`` (commits 89d8d60 to cb3d08f). The slow
+column is at -40 C and the fast column at 125 C, as their corners are; the LO phase at slow is
 taken at -40 C. The offsets are those of the nominal part (no mismatch draw): the core and trim DAC at code 16
 with the tone off, and at the nearest code. The part model adds a seeded draw with a sigma of 1.9 mV.
+
+Model sweeps
+~~~~~~~~~~~~
+
+``make sweep-level`` and ``make sweep-temperature`` run the model bench once a corner and then the model alone
+(``model/sweep.py``), outside CI. They write ``level.csv`` and ``temperature.csv`` under ``build/sweeps`` and
+``build/sweeps_temperature``. The figures below are from those runs on commits 89d8d60 to cb3d08f (schematic
+blocks, nominal part). Each reading is one 4096-cycle window after a calibration at 100 and 186 mV, so a
+reading carries up to about a count of quantisation, which is 0.1 dB at 50 mV and tt.
+
+========= ========================================== ========================== ==========================
+Corner    Read error, 50 to 250 mV in 1 dB steps     Worst, recalibrated at     Worst, calibrated at 27 C
+                                                     -40 to 125 C               and read at -40 to 125 C
+========= ========================================== ========================== ==========================
+tt        -0.32 dB at 50 mV, at most 0.16 dB above  0.42 dB (125 C)            0.85 dB (-40 C)
+slow      1.18 dB at 50 mV, 0.55 dB at 63 mV         1.18 dB (-40 C)            4.13 dB (-40 C)
+fast      -0.27 dB at 56 mV, at most 0.14 dB above  0.28 dB (60 C)             0.37 dB (-40 C)
+========= ========================================== ========================== ==========================
+
+The temperature sweep ran the blocks at -40, -10, 27, 60, 90 and 125 C at each corner's process and supply.
+At slow the LO lags by 68 to 81 degrees over that range, so the model's gain at 100 mV grows from 0.039 to
+0.082 V/V between -40 and 125 C and nothing short of recalibration follows it.
+
+The quantisation line of the error budget, 1 + 2.16/8 counts, takes an eighth of a count on each 8-window
+mean. Two counts over 8 windows is a quarter count, so the line is 1.54 counts, 0.088 dB at 50 mV and 0.3 V/V,
+against the 0.08 dB given (the model's tests keep this as a listed miss).
 
 Noise is an estimate, since ngspice has no periodic noise analysis and its devices are silent in a transient.
 The core's output noise density comes from ``.noise`` at its operating point with the LO at rest, which

@@ -25,8 +25,8 @@ All figures below are from the schematic (transistors, estimated wire loads) unl
 "run" is `signoff run signoff/emetrim.toml` of commit 3a651d8 in a clean clone, with the npn13G2 limiter and
 the wire-load estimates it had before they were raised to the drawn core's; "lim" is the limiter bench at each
 point on commit 9b11690, with the raised estimates; "core" is the `core` bench of `signoff/det_core.toml` on the
-extracted core of commit af9ed95, drawn before the LO's footer and header; "model" is the `model` bench of
-commit 3eef610 (`signoff sim`, one corner at a time), whose blocks and core are schematic. Corners: tt (1.20 V, 27 C), slow (ss,
+extracted core of commit af9ed95, drawn before the LO's footer and header; "model" is the `model` bench in
+`make sweep-level` on commits 89d8d60 to cb3d08f, whose blocks and core are schematic. Corners: tt (1.20 V, 27 C), slow (ss,
 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 125 C, passives bcs); rows that name both temperatures ran at -40
 and 125 C at every corner. Both configurations end SIGNOFF OPEN: every miss is on the pending list.
 
@@ -45,9 +45,9 @@ and 125 C at every corner. Both configurations end SIGNOFF OPEN: every miss is o
 | cm_phase_margin, -40 / 125 C | at least 45 deg | 79.1 to 83.0 deg over all points | | | met | run |
 | tap_load (stretch) | at most 150 fF | 246 to 258 fF over corners | | | missed, gates nothing | run |
 | core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.250 | 0.154 | 0.293 | see pending | core |
-| model_read_error, 50/120/250 mV after calibration | at most 0.5 dB | 0.21 | 1.18 | 0.26 | pending (slow) | model |
+| model_read_error, 50/120/250 mV after calibration | at most 0.5 dB | 0.32 | 1.18 | 0.26 | pending (slow) | model |
 | model_agreement, against the schematic core | at most 5 % | 3.0 | 12.0 | 3.8 | pending (tool, slow) | model |
-| drift from 27 C (stretch) | at most 1.5 dB | 0.85 | 4.09 | 0.29 | missed at slow, gates nothing | model |
+| drift from 27 C (stretch) | at most 1.5 dB | 0.85 | 4.13 | 0.29 | missed at slow, gates nothing | model |
 | decimator rows | | | | | not built | |
 
 A figure that names "k of n" is the worst of the runs that finished; the others stopped in ngspice with
