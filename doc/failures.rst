@@ -490,8 +490,10 @@ Run log lines split by solver notes
    bench found no trim_output_20 and stopped. The model bench now writes stderr to a file of its own and
    checks both for errors.
 
-Limiter mirror fault does not fail the model row
+Limiter mirror fault and the model row
    With the first stage's tail mirror at half ratio the AM-PM at tt grows from 1.5 to 7.5 degrees and the
    core's gain at 100 mV rises by 6.5 %, but the model takes its LO phase and duty cycle from the same faulted
-   limiter, so its gain rises with it and model_agreement stays at 1.7 %. A fault inside a block that the
-   model measures moves both sides of that row alike.
+   limiter, so its gain rises with it and model_agreement stays at 1.7 % there. A fault inside a block that
+   the model measures moves both sides of that row alike. At fast the core's gain rises by 2.0 % while the
+   model's falls by 0.4 %, and the row reads 6.1 % against 3.8 % without the fault, so the fault is caught
+   at fast only.
