@@ -89,6 +89,9 @@ count against the ideal count. `make swap-check` repeats that run on a copy with
 core, which must fail `chain_gain`; it takes too long for CI. Outside CI, `make crossings` runs each block's shortest bench at the crossings of
 the specification's ranges, and `make mismatch` (or `make mismatch-quick`, without the calibration) runs ten
 fixed-seed samples at tt; both configurations are in `signoff/studies/` and their results are in the datasheet.
+`make sweep-level` and `make sweep-temperature` run the `model` bench once a corner and then sweep the Python
+model's calibrated reading against tone level (50 to 250 mV in 1 dB steps) and temperature (-40 to 125 C);
+they write CSV files under `build/` and their results are in the datasheet.
 
 ## Layout of the repository
 
