@@ -3,7 +3,7 @@ import math
 import pytest
 
 from calibration import amplitude, worst_error_db
-from model import calibrate, filtered_error, integrating_ratio, limiter_names, log_values, settled_value
+from model import calibrate, filtered_error, integrating_ratio, limiter_names, log_values, parameters, settled_value
 from model_decks import core_deck, header_at, limiter_deck, trim_deck
 from part import Part
 from test_model import COUNTS_PER_VOLT, ideal_parameters
@@ -118,3 +118,39 @@ def test_am_pm_shows_in_the_filtered_error():
     part = Part(ideal_parameters(phases=(0.0, 5.0, 20.0)), offset=0.0)
     errors, worst = filtered_error(part, 16)
     assert errors[2] < -0.2 and worst < 0.6
+
+
+# block parameters from a whole set of logs
+
+def write_logs(folder, temp="27"):
+    (folder / f"rf_{temp}.log").write_text("core_offset_v = 1e-6\nswitch_gain = 0.72\nladder_gain = 0.53\nladder_phase_deg = -69.6\n")
+    lines = []
+    for level, rfin, phase in ((50, 0.036, -45.0), (100, 0.072, -45.2), (250, 0.18, -46.4)):
+        lines += [f"rfin_amplitude_{level} = {rfin}", f"rf_amplitude_{level} = {rfin * 0.54}", f"o3_amplitude_{level} = 0.36",
+                  f"lo_phase_{level} = {phase}", f"lon_duty_{level} = 0.5", f"lop_duty_{level} = 0.5",
+                  f"driver_drive_{level} = 0.14", f"driver_offset_{level} = 0.001"]
+    (folder / f"limiter_{temp}.log").write_text("\n".join(lines) + "\n")
+    (folder / f"trim_{temp}.log").write_text("".join(f"trim_output_{code} = {0.63e-3 * (code - 16)}\n" for code in range(32)))
+    (folder / f"ota_{temp}.log").write_text("ota_dc_gain_db = 62.7\n")
+
+
+def test_parameters_from_the_block_logs(tmp_path):
+    write_logs(tmp_path)
+    block, rf, limiter = parameters(tmp_path, 27.0, 0.5, 1e-6)
+    assert block.lo_phases_deg == (-45.0, -45.2, -46.4)
+    assert block.trim_outputs[16] == 0 and block.trim_outputs[31] == pytest.approx(15 * 0.63e-3)
+    assert block.leak() == pytest.approx(0.5 / 10 ** (62.7 / 20))
+    # (2/pi) 0.72 x 0.54 cos(45.2 deg) at 100 mV
+    assert Part(block, offset=0).conversion_gain(0.1) == pytest.approx(2 / math.pi * 0.72 * 0.54 * math.cos(math.radians(45.2)), rel=1e-3)
+
+
+def test_parameters_fail_on_a_missing_block_value(tmp_path):
+    write_logs(tmp_path)
+    text = (tmp_path / "limiter_27.log").read_text().replace("lo_phase_100 = -45.2\n", "")
+    (tmp_path / "limiter_27.log").write_text(text)
+    with pytest.raises(MeasureError):
+        parameters(tmp_path, 27.0, 0.5, 0.0)
+    write_logs(tmp_path)
+    (tmp_path / "ota_27.log").unlink()
+    with pytest.raises(MeasureError):
+        parameters(tmp_path, 27.0, 0.5, 0.0)
