@@ -145,8 +145,9 @@ The core's own gain comes from a 0.6 us run at 100 mV from the operating point. 
 0.4 and 0.5 us are fitted with one exponential for the settled value. Runs of 1.7 us read 0.16781 V/V at tt
 and 0.24734 V/V at fast over 1.5 to 1.7 us, the same as the fit to five digits, while the last short window
 alone reads 0.6 % low at tt; the long run takes 2.9 times the CPU. A 20 ps step at slow reads 0.9 % above the
-bench's 40 ps. The core compared is the schematic one, because signoff hands the drawn ``det_core`` to every deck that instantiates it once it has a layout key,
-and the limiter, tap_load and chain benches would move with it.
+bench's 40 ps. The core compared is the schematic one, because signoff hands the drawn ``det_core`` to every
+deck that instantiates it once it has a layout key, and the limiter, tap_load and chain benches would move
+with it.
 
 ============================================ ============== ============== ============== ===============
 Figure (model bench, schematic)              tt             slow           fast           Specification
