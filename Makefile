@@ -7,7 +7,7 @@ CONFIG := signoff/emetrim.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CELLS := rf_switch limiter mixer lpf
 
-.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick production curves clean
+.PHONY: all setup netlists layout layout-png demo test check swap-check crossings mismatch mismatch-quick production curves sweep-level sweep-temperature clean
 
 all: netlists
 
@@ -101,13 +101,14 @@ mismatch-quick: setup netlists
 	    --out build/studies/mismatch_quick | tee build/studies/mismatch_quick.txt
 
 # Production trim and calibration of model parts at each corner and four fixed-seed mismatch samples,
-# outside CI. Each part gets its own JSON, and a part that fails leaves none.
+# outside CI, from the block parameters that make sweep-level recorded. Each part gets its own JSON,
+# and a part that fails leaves none.
 PRODUCTION_CORNERS := tt slow fast
 PRODUCTION_SAMPLES := 0 1 2 3
 
 production: setup
-	@test -f model/part.py || { echo "production: model/part.py is missing, so there are no parts to trim" >&2; exit 1; }
-	python3 model/production.py --corners $(PRODUCTION_CORNERS) --samples $(PRODUCTION_SAMPLES) --out build/production
+	python3 model/production.py --corners $(PRODUCTION_CORNERS) --samples $(PRODUCTION_SAMPLES) \
+	    --parameters build/sweeps --out build/production
 
 # The limiter's transfer at the three corners for the datasheet. doc/data/limiter_sweep.csv and
 # doc/limiter_transfer.png are written here and committed.
@@ -118,6 +119,27 @@ curves: setup netlists
 	python3 doc/plots.py limiter-data doc/data/limiter_sweep.csv $(foreach corner,tt slow fast,\
 	    $(corner)=build/studies/curves/spec/limiter_sweep/$(corner)/run.log)
 	python3 doc/plots.py limiter-plot doc/data/limiter_sweep.csv doc/limiter_transfer.png
+
+# Model sweeps outside CI: one model bench run a corner, then the model alone. Results go to
+# build/sweeps and build/sweeps_temperature (level.csv, temperature.csv) and are quoted in the datasheet.
+# signoff sim exits non-zero on a missed row, which must not stop the sweep; a run that made no block
+# parameters stops sweep.py instead.
+SWEEP_CORNERS := tt slow fast
+SWEEP_TEMPS := -40 -10 27 60 90 125
+
+sweep-level: setup netlists
+	@mkdir -p build/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.txt; \
+	    cat build/sweeps/$$corner.txt; done
+	python3 model/sweep.py level build/sweeps
+
+sweep-temperature: setup netlists
+	@mkdir -p build/sweeps_temperature
+	@for corner in $(SWEEP_CORNERS); do \
+	    MODEL_TEMPS="$(SWEEP_TEMPS)" signoff sim $(CONFIG) model --corner $$corner --out build/sweeps_temperature/$$corner \
+	        > build/sweeps_temperature/$$corner.txt; cat build/sweeps_temperature/$$corner.txt; done
+	python3 model/sweep.py temperature build/sweeps_temperature
 
 clean:
 	rm -rf build

@@ -467,3 +467,35 @@ Tone detector slowed by its drawn inputs
    tone in the macro is held for microseconds. The limiter bench now reads the last four periods of 30 ns,
    where the LO switches at every point (limiting loss -0.12 dB at tt and 125 C, 0.47 dB at slow and 125 C,
    run of c93b7c3). How long the detector takes to release is not printed by any bench yet.
+
+Model
+-----
+
+Limiter runs of 10 ns read the rest state hot
+   The model's first limiter runs stopped at 10 ns like the limiter bench. At tt and 125 C the 250 mV run
+   still had LON high for only 23 % of the cycle there, because the tone detector had not released the LO's
+   rest state, and the model read that as a 2 dB drop of the gain. Runs of 20 and 40 ns agree within
+   0.1 degree of phase and one sample of duty cycle, so the model's limiter runs are 20 ns long and read
+   the last eight periods.
+
+Calibrated model reading at slow
+   At slow and -40 C the LO lags the tone at the mixer by 78 to 81 degrees (schematic), so the gain is
+   about 0.04 V/V and a degree of AM-PM moves the gain nearly six times as much as at tt, where the lag is
+   45 degrees. With 2.8 degrees of AM-PM the model's 50 mV tone reads 1.18 dB high against the 0.5 dB row,
+   all of it from the filtered output, and its gain agrees with the core's only within 12 %, since half a
+   degree of phase is 5 % there. This is the LO phase problem of the whole macro at slow, and bringing the
+   phase towards zero is the fix.
+
+Run log lines split by solver notes
+   The trim DAC's operating points at fast needed gmin stepping for one code, and ngspice's notes about it,
+   written to stderr without buffering, landed inside the half-written stdout line of the code before. The
+   bench found no trim_output_20 and stopped. The model bench now writes stderr to a file of its own and
+   checks both for errors.
+
+Limiter mirror fault and the model row
+   With the first stage's tail mirror at half ratio the AM-PM at tt grows from 1.5 to 7.5 degrees and the
+   core's gain at 100 mV rises by 6.5 %, but the model takes its LO phase and duty cycle from the same faulted
+   limiter, so its gain rises with it and model_agreement stays at 1.7 % there. A fault inside a block that
+   the model measures moves both sides of that row alike. At fast the core's gain rises by 2.0 % while the
+   model's falls by 0.4 %, and the row reads 6.1 % against 3.8 % without the fault, so the fault is caught
+   at fast only.

@@ -163,17 +163,28 @@ def write_atomic(path, text):
         raise
 
 
-def part_class():
+def model_parts(folder):
+    """A builder of model parts, each from the block parameters that a model bench run recorded at its
+    corner (make sweep-level). Sample 0 is the nominal part, and sample n draws its offset from seed n."""
     try:
         import part
+        import sweep
     except ModuleNotFoundError as error:
-        if error.name != "part":
+        if error.name not in ("part", "sweep"):
             raise
         raise ProductionError(
-            "model/part.py is missing: the production run needs part.Part(corner, sample) with a method "
+            f"model/{error.name}.py is missing: the production run needs model parts with a method "
             "read(select, level, code, windows)"
         ) from error
-    return part.Part
+
+    def build(corner, sample):
+        try:
+            record, blocks = sweep.load(folder, corner)
+        except FileNotFoundError as error:
+            raise ProductionError(str(error)) from error
+        return part.Part(blocks[f"{record['temp']:g}"], seed=sample or None)
+
+    return build
 
 
 def summary(rows, levels):
@@ -199,10 +210,11 @@ def main(argv=None, build=None):
     parser.add_argument("--samples", nargs="+", type=int, default=[0])
     parser.add_argument("--out", type=Path, default=Path("build/production"))
     parser.add_argument("--direction", type=int, choices=(1, -1), default=TRIM_DIRECTION)
+    parser.add_argument("--parameters", type=Path, default=Path("build/sweeps"), help="model bench runs, one folder a corner")
     options = parser.parse_args(argv)
 
     try:
-        build = build or part_class()
+        build = build or model_parts(options.parameters)
     except ProductionError as error:
         print(f"production: {error}", file=sys.stderr)
         return 2

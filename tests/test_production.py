@@ -290,3 +290,9 @@ def test_summary_rows():
     lines = table.splitlines()
     assert lines[1].split() == ["tt", "0", "13", "0.100", "0.3000", "50.10", "120.00", "249.70", "0.017"]
     assert lines[2].split()[:4] == ["fast", "3", "failed:", "trim"]
+
+
+def test_parts_without_recorded_parameters_fail_each(tmp_path, capsys):
+    assert main(["--corners", "tt", "--samples", "0", "--parameters", str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
+    assert "run the model bench at tt first" in (tmp_path / "out" / "summary.txt").read_text()
+    assert not (tmp_path / "out" / "tt_0.json").exists()
