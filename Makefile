@@ -121,7 +121,8 @@ curves: setup netlists
 	python3 doc/plots.py limiter-plot doc/data/limiter_sweep.csv doc/limiter_transfer.png
 
 # Model sweeps outside CI: one model bench run a corner, then the model alone. Results go to
-# build/sweeps and build/sweeps_temperature (level.csv, temperature.csv) and are quoted in the datasheet.
+# build/sweeps and build/sweeps_temperature (level.csv, temperature.csv) and are quoted in the datasheet;
+# the level sweep also writes doc/data/model_level.csv and doc/model_transfer.png, which are committed.
 # signoff sim exits non-zero on a missed row, which must not stop the sweep; a run that made no block
 # parameters stops sweep.py instead.
 SWEEP_CORNERS := tt slow fast
@@ -133,6 +134,8 @@ sweep-level: setup netlists
 	    signoff sim $(CONFIG) model --corner $$corner --out build/sweeps/$$corner > build/sweeps/$$corner.txt; \
 	    cat build/sweeps/$$corner.txt; done
 	python3 model/sweep.py level build/sweeps
+	python3 doc/plots.py model-data doc/data/model_level.csv build/sweeps
+	python3 doc/plots.py model-plot doc/data/model_level.csv doc/model_transfer.png
 
 sweep-temperature: setup netlists
 	@mkdir -p build/sweeps_temperature

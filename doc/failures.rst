@@ -468,6 +468,16 @@ Tone detector slowed by its drawn inputs
    where the LO switches at every point (limiting loss -0.12 dB at tt and 125 C, 0.47 dB at slow and 125 C,
    run of c93b7c3). How long the detector takes to release is not printed by any bench yet.
 
+Wire-load estimates against the extraction
+   The schematic's wire loads were raised to the drawn core's extracted node totals, each as one capacitor
+   to ground. The schematic core then reads 0.168, 0.035 and 0.247 V/V at tt, slow and fast (model bench
+   runs of cb3d08f), and the whole macro's calibration 0.164 V/V at tt (run of 0f3414d). The extracted
+   core reads 0.155 V/V at slow (core bench, c833f1e), and read 0.250 and 0.293 V/V at tt and fast before
+   the LO's footer and header were drawn (af9ed95). The estimates are pessimistic most at slow, where the LO already lags by about 80 degrees. Not traced yet:
+   part of each extracted total is likely capacitance that the device models already hold, or coupling
+   between the two sides of a differential pair, which a capacitor to ground misplaces. Until the macro
+   simulates the extracted core, its schematic rows read low.
+
 Model
 -----
 

@@ -80,6 +80,62 @@ def plot_limiter(data, target):
     figure.savefig(target, dpi=90)
 
 
+def model_rows(sweeps):
+    """Filtered output and calibrated read error against level, from make sweep-level's folder: the
+    nominal part at each corner, built from the block parameters that its model bench run recorded."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+    from part import Part
+    from sweep import load
+
+    errors = {}
+    for row in read_data(Path(sweeps) / "level.csv"):
+        errors[(row["corner"], float(row["level_mv"]))] = row["error_db"]
+    rows = []
+    for corner in CORNERS:
+        record, blocks = load(sweeps, corner)
+        part = Part(blocks[f"{record['temp']:g}"], seed=record["seed"])
+        levels = sorted(level for name, level in errors if name == corner)
+        if not levels:
+            raise DataError(f"{sweeps}/level.csv has no {corner} rows")
+        for level in levels:
+            output = part.conversion_gain(level / 1e3) * level
+            rows.append({"corner": corner, "temp_c": record["temp"], "tone_mv": level, "output_mv": round(output, 4),
+                         "error_db": errors[(corner, level)]})
+    return rows
+
+
+def write_model_data(sweeps, target):
+    rows = model_rows(sweeps)
+    with open(target, "w", newline="") as handle:
+        handle.write("# written by doc/plots.py from make sweep-level (model, schematic block parameters)\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def plot_model(data, target):
+    rows = read_data(data)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
+    for corner in CORNERS:
+        points = [row for row in rows if row["corner"] == corner]
+        if not points:
+            raise DataError(f"{data} has no {corner} rows")
+        level = [float(row["tone_mv"]) for row in points]
+        upper.plot(level, [float(row["output_mv"]) for row in points], marker=".", label=corner)
+        lower.plot([value for value, row in zip(level, points) if row["error_db"]],
+                   [float(row["error_db"]) for row in points if row["error_db"]], marker=".", label=corner)
+    for limit in (-0.5, 0.5):
+        lower.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    upper.set_ylabel("filtered output, mV")
+    lower.set_ylabel("calibrated read error, dB")
+    lower.set_xlabel("tone at the tap, mV peak")
+    upper.grid(True, alpha=0.3)
+    lower.grid(True, alpha=0.3)
+    upper.legend()
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -89,9 +145,19 @@ def main(arguments=None):
     draw = commands.add_parser("limiter-plot")
     draw.add_argument("data")
     draw.add_argument("target")
+    gather = commands.add_parser("model-data")
+    gather.add_argument("target")
+    gather.add_argument("sweeps")
+    draw = commands.add_parser("model-plot")
+    draw.add_argument("data")
+    draw.add_argument("target")
     options = parser.parse_args(arguments)
 
-    if options.command == "limiter-data":
+    if options.command == "model-data":
+        write_model_data(options.sweeps, options.target)
+    elif options.command == "model-plot":
+        plot_model(options.data, options.target)
+    elif options.command == "limiter-data":
         pairs = [entry.split("=", 1) for entry in options.logs]
         if any(len(pair) != 2 for pair in pairs):
             parser.error("each log is given as CORNER=RUN_LOG")

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
-from plots import DataError, limiter_rows, plot_limiter, read_data, write_limiter_data  # noqa: E402
+from plots import DataError, limiter_rows, plot_limiter, plot_model, read_data, write_limiter_data, write_model_data  # noqa: E402
 
 CASE = Path(__file__).resolve().parent / "cases" / "limiter_sweep_run.log"
 
@@ -46,3 +46,16 @@ def test_plot_without_a_corner_fails(tmp_path):
     write_limiter_data([("tt", CASE)], data)
     with pytest.raises(DataError, match="slow"):
         plot_limiter(data, tmp_path / "limiter.png")
+
+
+def test_model_data_without_sweeps_fails(tmp_path):
+    with pytest.raises(OSError):
+        write_model_data(tmp_path / "none", tmp_path / "model.csv")
+    assert not (tmp_path / "model.csv").exists()
+
+
+def test_model_plot_without_a_corner_fails(tmp_path):
+    data = tmp_path / "model.csv"
+    data.write_text("corner,temp_c,tone_mv,output_mv,error_db\ntt,27,50,8.6,-0.3\nslow,-40,50,1.9,1.2\n")
+    with pytest.raises(DataError, match="fast"):
+        plot_model(data, tmp_path / "model.png")
