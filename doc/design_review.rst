@@ -54,7 +54,11 @@ unless it says extracted.
      - The quantisation budget left out the calibration readings.
      - major
      - Each calibration point sums 8 windows of 4096 cycles.
-     - Open: it belongs to the Python model, which is not built yet.
+     - ``tests/test_calibration.py`` works the calibration at 50 mV and Gconv 0.3 over every sign order of
+       the count errors: 0.371 dB with 2 counts on single-window R, R1 and R2, 0.072 dB with one count on R
+       and on each 8-window sum, 0.145 dB with two. The budget's own line, 1 + 2.16/8 counts, comes to
+       0.088 dB against the 0.08 dB given; the model's tests keep that as a listed miss. The bit-level
+       modulator of the model holds each 8-window sum within one count (``tests/test_modulator.py``).
    * - DR-6
      - A five-reading binary search truncates, and the offset was not budgeted.
      - major
@@ -66,7 +70,12 @@ unless it says extracted.
        path, the trim step (0.05 to 0.46 mV at tt, 1.3 to 6.2 mV at slow, 0.004 to 0.09 mV at fast) and the offset all hang on the
        drivers' bias, which settles for microseconds after power-up; most samples read a falling step from
        code 15 to 16 and stop. Residuals where the search finished: 0.02 to 18.5 LSB. Open, and the tone-off
-       state of the LO is the first thing to fix.
+       state of the LO is the first thing to fix. The production sequence (``model/production.py``) is
+       tested in ``tests/test_production.py`` with DNL +0.3 LSB and the offset 0.1 and 0.9 of a step past
+       codes 9, 15 and 19 on both sides, for both trim directions: the kept code is exact and its residual
+       within 0.8 of a step plus a count. An offset of 9 mV either way ends at code 0 or 31 and fails the
+       part. ``make production`` trims model parts at tt, slow and fast (four samples each, run of c8695a2)
+       to residuals of 0 to 0.43 LSB.
    * - DR-7
      - The whole-circuit rows could not fail with the tone absent.
      - major
@@ -228,13 +237,17 @@ Review of the revised plan
        side.
      - The CI run took 67.8 minutes and 174 CPU-minutes with the calibration stopped at its 30-minute limit at every corner; the core's configuration alone took 21.9 minutes and 33 CPU-minutes. With the calibration's limit raised, a whole run adds about 200 CPU-minutes. The aim of 200 CPU-minutes and 12 minutes for the longest run is not met: the
        calibration's tone runs take 10 to 18 minutes each with the new limiter, and the extracted core's
-       runs 10 to 13 minutes.
+       runs 10 to 13 minutes. With the npn13G2 limiter and the redrawn core, CI of fbba1dc took 83 minutes
+       (5001 s) from start to verdict, and the extracted core's corner runs about 27 CPU-minutes each. The
+       model bench takes 3 to 4 CPU-minutes a corner and the decimator's flow about 3.
    * - DR-15
      - The calibration mixed sums of windows with single readings.
      - minor
      - The calibration points are means of their windows.
-     - The calibration bench reads each point as a window mean. The production arithmetic belongs to the
-       model, which is not built yet.
+     - The calibration bench reads each point as a window mean. The production sequence and the model take
+       each point as the mean of its 8 windows; ``tests/test_production.py`` checks it with a part whose
+       windows alternate one count up and down, which must give G and O exactly. A copy of the sequence
+       that sums the windows in place of their means fails five of those tests.
    * - DR-16
      - The IF common mode cannot settle in 200 ns through the filter.
      - minor
