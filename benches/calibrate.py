@@ -44,9 +44,9 @@ DECK = """* calibration run, {name}: {level} V at {port}
 {core}
 .include {root}/spice/modulator.spice
 .include {root}/spice/emetrim.spice
-* 10 GOhm from every node to ground: without it runs stopped with 'timestep too small' in the
-* limiter's npn reference diode (the 250 mV tap run at fast, trim samples at tt and fast). The
-* 20 pA that it draws from each 0.2 V summing node is the same on both sides.
+* 10 GOhm from every node to ground: without it the 250 mV tap run at fast stopped with 'timestep
+* too small' in the limiter's npn reference diode. The 20 pA that it draws from each 0.2 V summing
+* node is the same on both sides.
 .option method=gear rshunt=1e10
 
 * supply, bias current and reference ramp up together

@@ -35,10 +35,7 @@ DECK = """* trim search, codes {codes}
 {core}
 .include {root}/spice/modulator.spice
 .include {root}/spice/emetrim.spice
-* 10 GOhm from every node to ground: without it runs stopped with 'timestep too small' in the
-* limiter's npn reference diode (the 250 mV tap run at fast, trim samples at tt and fast). The
-* 20 pA that it draws from each 0.2 V summing node is the same on both sides.
-.option method=gear rshunt=1e10
+.option method=gear itl4=100
 
 * supply, bias current and reference ramp up together; from an operating point the
 * modulator's loop stuck at slow

@@ -478,6 +478,17 @@ Wire-load estimates against the extraction
    between the two sides of a differential pair, which a capacitor to ground misplaces. Until the macro
    simulates the extracted core, its schematic rows read low.
 
+A shunt on every node against the solver stops
+   ``.option rshunt=1e10`` (10 GOhm from every node to ground) let the calibration's 250 mV tap run at fast
+   finish, where it had stopped at 0.25 us in the limiter's npn reference diode, and that corner then read
+   0.44 dB (calibration run of 0f3414d). In the trim bench it only moved the stops: 11 of 30 samples stopped
+   with it against 9 without, all but one in the limiter's npn13G2 devices, and at fast 5 samples read a
+   falling step from code 15 to 16. In the modulator bench it cleared two of the five stopped runs at tt
+   (-0.16 and -0.05 V, 0.074 and 0.019 counts) and none at fast, and trapezoidal integration cleared one at
+   fast but stopped three at tt. The shunt is kept in the calibration only. The kit's npn13G2 model has
+   self-heating on (a thermal node with about 1.6 pF and 11 kK/W in each device), which has not been tried
+   off, because the schematic symbol passes only Nx.
+
 Model
 -----
 
