@@ -486,7 +486,7 @@ A shunt on every node against the solver stops
    falling step from code 15 to 16. In the modulator bench it cleared two of the five stopped runs at tt
    (-0.16 and -0.05 V, 0.074 and 0.019 counts) and none at fast, and trapezoidal integration cleared one at
    fast but stopped three at tt. The shunt is kept in the calibration only. The kit's npn13G2 model has
-   self-heating on (a thermal node of 0.43 pF and 11 kK/W in a device with Nx = 1), which has not been tried
+   self-heating on (a thermal node of 0.43 pJ/K and 11 kK/W in a device with Nx = 1), which has not been tried
    off, because the schematic symbol passes only Nx.
 
 Model
