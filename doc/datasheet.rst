@@ -2,8 +2,135 @@ Emetrim datasheet
 =================
 
 Emetrim reads the amplitude of a 2.4 GHz tone on a transmit-path tap to within 0.5 dB after a two-point
-calibration, from -40 to 125 C on a 1.08 to 1.32 V supply. Its output is a bit stream, one bit per 16 MHz clock
-cycle, whose share of ones is proportional to the filtered detector output.
+calibration, from -40 to 125 C on a 1.08 to 1.32 V supply, so that a tester can check a radio's output level
+without an RF instrument. The tone is multiplied by its own limited copy in a passive mixer, a first-order
+delta-sigma modulator turns the filtered output into one bit per 16 MHz clock cycle, and a decimator counts
+the ones over 4096 cycles. Two tones of known level through the test port calibrate gain and offset at the
+part's own process and temperature.
+
+Ports
+-----
+
+=============== ========= ===================================================================
+Port            Direction Function
+=============== ========= ===================================================================
+TAP             in        transmit-path tap, 50 to 250 mV peak, AC-coupled on chip
+TEST            in        test port, driven from a 50 Ohm source during calibration
+SEL             in        0 selects TAP, 1 selects TEST
+EN              in        0 powers the macro down
+TRIM0 to TRIM4  in        offset trim code, TRIM0 the LSB
+CLK             in        16 MHz modulator clock
+DOUT            out       modulator bit, one a clock cycle
+RST_N           in        decimator reset, asserted asynchronously, released synchronously
+READING[12:0]   out       ones counted in the last 4096 clock cycles (0 to 4096)
+VALID           out       high for one cycle when READING is loaded
+IBIAS           in        20 uA into the pin, the only bias source
+VREFP, VREFN    in        0.30 V and 0.10 V reference
+VDD, VSS        supply    1.08 to 1.32 V
+=============== ========= ===================================================================
+
+Results
+-------
+
+Every row of the specification is below at each corner, with the run that made its figure and whether the
+figure comes from the model, the schematic (transistors with estimated wire loads) or the extracted layout.
+Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives and bipolars wcs) and fast (ff, 1.32 V,
+125 C, bcs). Rows that name both temperatures ran at -40 and 125 C at every corner, given as -40 / 125. The
+runs are:
+
+===== ==========================================================================================================
+Run   What was run
+===== ==========================================================================================================
+cal   ``signoff sim`` of the calibration bench at each corner on the sources of 0f3414d
+lim   ``signoff sim`` of the limiter bench on c93b7c3
+ci    the clean-clone ``.ci/run`` of fbba1dc, stopped before its verdict; its trim, modulator, integrator_loop
+      and tap_load runs had finished
+run   ``signoff run signoff/emetrim.toml`` of 3a651d8, with the wire loads estimated before they were raised to
+      the drawn core's node totals
+core  the ``core`` bench of ``signoff/det_core.toml``: slow on c833f1e, tt and fast on af9ed95 (before the
+      LO's footer and header were drawn); CI of fbba1dc passed the row at all three corners
+model the model bench runs of ``make sweep-level`` on cb3d08f
+dec   ``signoff sim`` of the decimator benches on 88c92fb
+===== ==========================================================================================================
+
+================================== =============== =============== =============== ============== ===== ======
+Row                                tt              slow            fast            Specification  Run   Source
+================================== =============== =============== =============== ============== ===== ======
+read_error, worst of 50/120/250 mV 0.24 dB         SLOW_READ       0.44 dB         at most 0.4 dB cal   sch.
+conversion_gain at 100 mV          0.164 V/V       SLOW_CONV       0.234 V/V       0.15 to 0.6    cal   sch.
+core_gain at 100 mV                0.250 V/V       0.155 V/V       0.293 V/V       0.15 to 0.6    core  extr.
+residual_offset, 10 samples        0.41 LSB (7/10) 0.44 LSB (9/10) 0.64 LSB (5/10) at most 1 LSB  ci    sch.
+modulator_count, 4 inputs          0.075 (1/4)     0.070           0.156 (2/4)     at most 2      ci    sch.
+ota_phase_margin, lower phase      69.7 / 66.8 deg 71.7 / 68.0 deg 67.6 / 65.7 deg at least 55    ci    sch.
+cm_phase_margin                    79.1 / 81.6 deg 82.9 / 83.0 deg 80.0 / 81.0 deg at least 45    ci    sch.
+supply_current, 120 mV tone        2.14 mA                                         at most 2.6    run   sch.
+chain_gain, 120 mV at the tap      0.233 V/V       0.120 V/V       0.276 V/V       0.15 to 0.6    run   sch.
+chain_count, 120 mV                0.0044          0.0092          <= 0.0092       at most 2      run   sch.
+chain_range, 250 mV                0.0042                                          at most 2      run   sch.
+limiter_full                       -0.24 / -0.12   -0.14 / 0.47 dB -0.34 / -0.45   at most 0.2 dB lim   sch.
+model_read_error                   0.32 dB         1.18 dB         0.26 dB         at most 0.5 dB model model
+model_agreement                    3.0 %           12.0 %          3.8 %           at most 5 %    model model
+decimator_bench                    0 failures                                      0              dec   RTL
+decimator_reset                    0 unknown bits                                  0              dec   RTL
+decimator_slack_slow               0.346 ns                                        at least 0     dec   routed
+decimator_slack_fast               0.091 ns                                        at least 0     dec   routed
+decimator_routing                  0 violations                                    0              dec   routed
+drift (stretch)                    0.85 dB         4.13 dB         0.29 dB         at most 1.5 dB model model
+tap_load (stretch)                 257 fF          244 fF          258 fF          at most 150 fF ci    sch.
+================================== =============== =============== =============== ============== ===== ======
+
+A figure that names "k/n" is the worst of the k runs that finished; the others stopped in ngspice with
+'timestep too small', in the limiter's npn13G2 devices or at a clock-phase edge. The rows that miss are in
+``signoff/pending`` with their reasons, and both configurations end SIGNOFF OPEN. The main cause at slow is
+the LO's phase: the bipolar stages lag about the same at every corner, but the one CMOS inverter a line lags
+57 degrees at slow and -40 C against 14 at fast and 125 C, so the LO lags the tone at the ring by about 80
+degrees there (limiter bench). The specification judges read_error and conversion_gain on the extracted core,
+which the macro's configuration does not simulate yet, and the schematic's wire loads, each an extracted
+node total put to ground, read lower than the drawn core (0.035 against 0.155 V/V at slow in the model bench
+and the core bench).
+
+Other figures
+~~~~~~~~~~~~~
+
+========================================== =============== =============== =============== =====
+Figure                                     tt              slow            fast            Run
+========================================== =============== =============== =============== =====
+Offset at the modulator input, code 16     0.19 mV         0.15 mV         0.63 mV         model
+Offset after trim, nominal part (code)     0.19 mV (16)    0.15 mV (16)    0.03 mV (15)    model
+Trim LSB, worst DNL                        0.63 mV, 0.02   0.65 mV, 0.02   0.62 mV, 0.03   model
+Production trim, 4 model parts, residual   0.14 to 0.43    0.17 to 0.29    0 to 0.43 LSB   prod
+Production trim, worst reading             0.21 to 0.25 dB 1.04 to 1.40 dB 0.26 to 0.38 dB prod
+Noise of one reading (estimate)            0.042 counts    0.035 counts    0.051 counts    model
+Limiter gain at 2.4 GHz, -40 / 125 C       36.9 / 34.1 dB  33.2 / 30.4 dB  39.8 / 36.6 dB  lim
+AM-PM, 50 to 250 mV, -40 / 125 C           0.65 / 1.48 deg 2.87 / 1.30 deg 1.44 / 2.91 deg lim
+LO phase at the ring, 50 mV, -40 / 125 C   -48.3 / -44.0   -80.4 / -70.6   -28.2 / -27.2   lim
+LO high / low at 50 mV, -40 C              1.114 / 0.046 V 0.909 / 0.072 V 1.199 / 0.083 V lim
+Tone-off LOP / LON, -40 C                  1.200 / 0.000 V 1.080 / 0.000 V 1.320 / 0.000 V lim
+LO duty cost at 50 mV, -40 / 125 C         0.06 / 0.24 dB  0.03 / 0.11 dB  0.17 / 0.33 dB  lim
+Limiter and drivers, 50 mV, -40 / 125 C    1.63 / 2.33 mA  1.19 / 1.76 mA  2.28 / 3.07 mA  lim
+OTA DC gain, -40 / 125 C                   64.2 / 58.6 dB  63.5 / 55.5 dB  64.5 / 59.0 dB  ci
+========================================== =============== =============== =============== =====
+
+"prod" is ``make production`` on c8695a2, which trims and calibrates four model parts a corner (the nominal
+part and three seeded offsets) from the block parameters of the "model" runs and reads 50, 120 and 250 mV.
+The noise is an estimate: ``.noise`` of the core with the LO at rest plus kT/C of the sampling capacitors,
+since ngspice has no periodic noise analysis (Model, below). The tap's input capacitance is the tap_load row
+above; the RF+ ladder that centres the LO phase loads RFIN, so it is about 250 fF against the 150 fF stretch
+row.
+
+.. image:: model_transfer.png
+   :width: 420
+
+The model's filtered output and calibrated read error against the tone at the tap, one 4096-cycle reading a
+level after a calibration at 100 and 186 mV (nominal part, "model" runs). The error at slow is the LO phase
+above.
+
+.. image:: limiter_transfer.png
+   :width: 420
+
+The third CML stage's output (fundamental, differential) and the LO's phase at the ring against the tone at
+TEST, at each corner's own temperature (``make curves`` on 9642c9d, schematic). Below about 10 mV the LO does
+not switch cleanly and the phase wanders.
 
 Operation
 ---------
@@ -57,27 +184,6 @@ its own run from power-up, held 1.3 us before its window, and read over 16 to 20
 that the integrator ends near its start. The charge that the sampling capacitor took, and the charge the
 filter's own capacitance gained, are added back with terms fitted over all tones' windows.
 
-Ports
------
-
-=============== ========= ===================================================================
-Port            Direction Function
-=============== ========= ===================================================================
-TAP             in        transmit-path tap, 50 to 250 mV peak, AC-coupled on chip
-TEST            in        test port, driven from a 50 Ohm source during calibration
-SEL             in        0 selects TAP, 1 selects TEST
-EN              in        0 powers the macro down
-TRIM0 to TRIM4  in        offset trim code, TRIM0 the LSB
-CLK             in        16 MHz modulator clock
-DOUT            out       modulator bit, one a clock cycle
-RST_N           in        decimator reset, asserted asynchronously, released synchronously
-READING[12:0]   out       ones counted in the last 4096 clock cycles (0 to 4096)
-VALID           out       high for one cycle when READING is loaded
-IBIAS           in        20 uA into the pin, the only bias source
-VREFP, VREFN    in        0.30 V and 0.10 V reference
-VDD, VSS        supply    1.08 to 1.32 V
-=============== ========= ===================================================================
-
 Decimator
 ---------
 
@@ -108,52 +214,6 @@ Flow time                               about 2 minutes on two threads
 
 The clock has 0.25 ns of setup and 0.1 ns of hold uncertainty, and DOUT and the outputs take 30 % of the
 period as IO delay. RST_N is a false path, since the synchroniser retimes its release.
-
-Figures
--------
-
-Every figure is from the schematic (transistors, estimated wire loads) unless it says extracted. "run" is
-``signoff run signoff/emetrim.toml`` of commit 3a651d8 in a clean clone, with the npn13G2 limiter and the wire
-loads estimated before they were raised to the drawn core's; "lim" is the limiter bench at each point on commit
-9b11690, with the raised estimates; "core" is the ``core`` bench on the extracted core of commit af9ed95, drawn
-before the LO's footer and header. Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and
-fast (ff, 1.32 V, 125 C, passives bcs); the limiter rows also ran at the other temperature end of each corner,
-given after the slash. A figure given only under tt and marked worst is the worst over every corner and
-temperature.
-
-========================================== ================ ================ ================ ===============
-Figure (run)                               tt               slow             fast             Specification
-========================================== ================ ================ ================ ===============
-Whole circuit, gain at 120 mV (run)        0.233 V/V        0.120 V/V        0.276 V/V        0.15 to 0.6
-Whole circuit, count error at 120 mV (run) 0.0044           0.0092           at most 0.0092   at most 2
-Whole circuit, count error at 250 mV (run) 0.0042                                             at most 2
-Supply current, 120 mV tone (run)          2.14 mA                                            at most 2.6 (tt)
-Conversion gain at 100 mV (run)            0.234 V/V        0.118 V/V        stopped          0.15 to 0.6
-Calibrated read error, worst tone (run)    0.13 dB          1.17 dB          stopped          at most 0.4
-Reading moved by a 4-cycle shift (run)     2.3 uV           14 uV
-Core gain at 100 mV, extracted (core)      0.250 V/V        0.154 V/V        0.293 V/V        0.15 to 0.6
-Limiting loss, -40 / 125 C (lim)           -0.13 / 0.27 dB  0.01 / 0.55 dB   -0.25 / -0.33 dB at most 0.2
-Limiter gain at 2.4 GHz, -40 / 125 C (lim) 36.9 / 34.1 dB   33.2 / 30.4 dB   39.8 / 36.6 dB
-AM-PM, 50 to 250 mV, -40 / 125 C (lim)     0.42 / 5.09 deg  1.83 / 2.80 deg  2.14 / 3.20 deg
-Phi at the mixer, -40 / 125 C (lim)        -48.6 / -44.6    -79.3 / stuck    -27.9 / -26.9
-LO high / low at 50 mV, -40 C (lim)        1.104 / 0.046 V  0.817 / 0.176 V  1.193 / 0.082 V
-Tone-off LON / LOP, -40 C (lim)            0.000 / 1.200 V  0.000 / 1.080 V  0.000 / 1.320 V
-LO duty cost at 50 mV, -40 / 125 C (lim)   0.12 / 0.38 dB   0.76 dB / stuck  0.24 / 0.33 dB
-OTA margin, lower phase, worst (run)       65.7 deg                                           at least 55
-CMFB margin, worst (run)                   79.1 deg                                           at least 45
-Modulator count error, worst (run)         0.075 (1 of 4)   0.070            0.156 (2 of 4)   at most 2
-Residual offset after trim (run)           0.44 LSB (6/10)  0.45 LSB (9/10)  0.49 LSB (6/10)  at most 1 LSB
-Tap capacitance, worst (stretch, run)      258 fF                                             at most 150
-========================================== ================ ================ ================ ===============
-
-A figure that names "k of n" counts only the runs that finished; the others stopped in ngspice with
-'timestep too small', at a clock-phase edge while the comparator is idle or in the limiter's npn devices.
-"stopped" means that the calibration's 250 mV tap run stopped so at fast, which leaves the row without a
-figure there. "stuck" means that at slow and 125 C the tone detector, slowed by the drawn core's loads on its
-inputs, had not released the LO's rest state within the limiter bench's 10 ns. The LO's phase at slow is
-what holds the slow conversion gain under 0.15: the bipolar stages lag about the same at every corner, but the
-one CMOS inverter a line lags 57 degrees at slow and -40 C against 14 at fast and 125 C. The ladder in the
-RF+ path that centres the phase loads RFIN, so the tap sees about 250 fF.
 
 Model
 -----
@@ -216,9 +276,9 @@ reading carries up to about a count of quantisation, which is 0.1 dB at 50 mV an
 Corner    Read error, 50 to 250 mV in 1 dB steps     Worst, recalibrated at     Worst, calibrated at 27 C
                                                      -40 to 125 C               and read at -40 to 125 C
 ========= ========================================== ========================== ==========================
-tt        -0.32 dB at 50 mV, at most 0.16 dB above  0.42 dB (125 C)            0.85 dB (-40 C)
+tt        -0.32 dB at 50 mV, 0.16 dB at most above   0.42 dB (125 C)            0.85 dB (-40 C)
 slow      1.18 dB at 50 mV, 0.55 dB at 63 mV         1.18 dB (-40 C)            4.13 dB (-40 C)
-fast      -0.27 dB at 56 mV, at most 0.14 dB above  0.28 dB (60 C)             0.37 dB (-40 C)
+fast      -0.27 dB at 56 mV, 0.14 dB at most above   0.28 dB (60 C)             0.37 dB (-40 C)
 ========= ========================================== ========================== ==========================
 
 The temperature sweep ran the blocks at -40, -10, 27, 60, 90 and 125 C at each corner's process and supply.
@@ -240,29 +300,33 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench at the crossings of the specification's ranges, at the
-crossing's own temperature (``signoff/studies/crossings.toml``). The record below is of the MOS limiter and the
-first comparator; it has not been run again with the npn13G2 limiter and the new comparator.
+crossing's own temperature (``signoff/studies/crossings.toml``, run of b2fcd84, schematic). ss at 1.08 V and
+125 C is the slow corner at its hot end, and ff at 1.32 V and -40 C the fast corner at its cold end, so those
+two columns repeat the corner runs.
 
 =============================== ============= ============= ============= ============= =============
 Figure                          ss 1.08 V     ff 1.08 V     ff 1.32 V     ss, bcs       ff, wcs
                                 125 C         125 C         -40 C         -40 C         125 C
 =============================== ============= ============= ============= ============= =============
-Limiting loss                   4.33 dB       4.84 dB       1.65 dB       2.27 dB       2.97 dB
-Limiter gain at 2.4 GHz         19.3 dB       19.2 dB       29.2 dB       25.3 dB       23.5 dB
-AM-PM, 50 to 250 mV             43.0 deg      28.6 deg      23.1 deg      25.7 deg      47.8 deg
-Phi at the mixer                -25.5 deg     26.6 deg      39.6 deg      -26.7 deg     25.2 deg
-LO duty-cycle cost at 50 mV     0.84 dB       0.007 dB      0.007 dB      0.071 dB      0.004 dB
-Worst mixer crest margin        -0.034 V      0.080 V       0.149 V       -0.147 V      0.354 V
-OTA margin, lower phase         68.1 deg      65.8 deg      67.8 deg      69.8 deg      69.2 deg
-CMFB margin                     83.0 deg      82.7 deg      80.1 deg      82.4 deg      81.2 deg
+Limiting loss                   0.47 dB       -0.31 dB      -0.34 dB      -0.26 dB      0.05 dB
+Limiter gain at 2.4 GHz         30.4 dB       35.1 dB       39.8 dB       35.4 dB       34.0 dB
+AM-PM, 50 to 250 mV             1.30 deg      1.91 deg      1.44 deg      2.80 deg      1.18 deg
+LO phase at the ring, 50 mV     -70.6 deg     -36.0 deg     -28.2 deg     -73.6 deg     -39.0 deg
+LO high / low at 50 mV          0.94 / 0.04 V 1.01 / 0.07 V 1.20 / 0.08 V 0.89 / 0.09 V 1.17 / 0.12 V
+LO duty-cycle cost at 50 mV     0.11 dB       0.17 dB       0.17 dB       0.06 dB       0.24 dB
+Limiter and drivers             1.76 mA       2.41 mA       2.28 mA       1.26 mA       2.89 mA
+OTA margin, lower phase         68.0 deg      65.6 deg      67.6 deg      69.6 deg      69.0 deg
+CMFB margin                     83.0 deg      82.7 deg      80.0 deg      82.4 deg      81.2 deg
 OTA DC gain                     55.5 dB       56.1 dB       64.5 dB       64.2 dB       55.7 dB
-Tap capacitance                 116 fF        110 fF        106 fF        128 fF        115 fF
-Modulator count error, 0.01 V   0.015         0.24          0.98          stopped       4.31
+Tap capacitance                 246 fF        251 fF        257 fF        245 fF        259 fF
+Modulator count error, 0.01 V   0.011         stopped       stopped       stopped       stopped
 =============================== ============= ============= ============= ============= =============
 
-The modulator misses its row at ff with wcs passives and stops in ngspice at ss with bcs passives, the
-limiter's static-state offset costs 0.84 dB of LO duty at ss and 125 C, and the mixer's crest margin is
-negative at ss with bcs passives. None of these is mended yet; they are listed in ``signoff/pending``.
+The limiter misses its row at ss and 125 C, as at the slow corner's hot end, and the modulator's run stops in
+ngspice ('timestep too small', at node inp or ibias within a few ns of a clock edge) at four crossings, so
+those have no count. Neither is mended; both are listed in ``signoff/pending`` under the rows that they
+share with the corners. The OTA keeps more than 65 degrees everywhere, and the LO reaches within 0.12 V of
+each rail, though not within 50 mV at ss and -40 C.
 
 Mismatch
 --------
