@@ -137,9 +137,19 @@ foreach level 0 0.05 0.25
     let phi = theta_lo - theta_rf
     let phi = phi - 360 * floor((phi + 180) / 360)
 
-    * duty cycle of each LO line, and the driver input amplitude
-    let lon_duty = mean(window * (v(xcore.lon) gt vmax / 2)) / count
-    let lop_duty = mean(window * (v(xcore.lop) gt vmax / 2)) / count
+    * Duty cycle of each LO line from its interpolated mid-supply crossings over one whole
+    * period of the window; counting samples above mid-supply moved in steps of 1/80.
+    let vhalf = vmax / 2
+    meas tran lon_up when v(xcore.lon)=$&vhalf rise=1 from=$&wstart
+    meas tran lon_down when v(xcore.lon)=$&vhalf fall=1 from=$&lon_up
+    meas tran lon_next when v(xcore.lon)=$&vhalf rise=2 from=$&wstart
+    meas tran lop_up when v(xcore.lop)=$&vhalf rise=1 from=$&wstart
+    meas tran lop_down when v(xcore.lop)=$&vhalf fall=1 from=$&lop_up
+    meas tran lop_next when v(xcore.lop)=$&vhalf rise=2 from=$&wstart
+    let lon_duty = (lon_down - lon_up) / (lon_next - lon_up)
+    let lop_duty = (lop_down - lop_up) / (lop_next - lop_up)
+
+    * driver input amplitude
     let drive = mag(mean(v(xcore.xlim.apn) * wcos) - j(mean(v(xcore.xlim.apn) * wsin)))
     let drive_n = mag(mean(v(xcore.xlim.ann) * wcos) - j(mean(v(xcore.xlim.ann) * wsin)))
   end
@@ -166,14 +176,10 @@ foreach level 0 0.05 0.25
       let drive = drive_n
     end
     let cost = -10 * log10(1 - (voff / drive)^2)
-    * A line that never switches is floored at -60 dB rather than printed as infinite.
     let duty_lon = sin(pi * lon_duty)
     let duty_lop = sin(pi * lop_duty)
     if duty_lop < duty_lon
       let duty_lon = duty_lop
-    end
-    if duty_lon < 0.001
-      let duty_lon = 0.001
     end
     let duty_cost = -20 * log10(duty_lon)
     echo "driver_drive_50_v = $&drive"

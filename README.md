@@ -21,45 +21,48 @@ TEST --[arm B]--+   rf_switch, SEL       +--> limiter: 3 CML stages + CMOS LO dr
 
 ## Results
 
-All figures below are from the schematic (transistors, estimated wire loads) unless the row says extracted.
-"run" is `signoff run signoff/emetrim.toml` of commit 3a651d8 in a clean clone, with the npn13G2 limiter and
-the wire-load estimates it had before they were raised to the drawn core's; "lim" is the limiter bench at each
-point on commit 9b11690, with the raised estimates; "core" is the `core` bench of `signoff/det_core.toml` on the
-extracted core of commit af9ed95, drawn before the LO's footer and header; "model" is the `model` bench in
-`make sweep-level` on commits 89d8d60 to cb3d08f, whose blocks and core are schematic. Corners: tt (1.20 V, 27 C), slow (ss,
-1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 125 C, passives bcs); rows that name both temperatures ran at -40
-and 125 C at every corner. Both configurations end SIGNOFF OPEN: every miss is on the pending list.
+Figures are from the schematic (transistors, estimated wire loads) unless the row says extracted, model or
+RTL. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives and bipolars wcs), fast (ff, 1.32 V, 125 C,
+bcs); rows that name both temperatures ran at -40 and 125 C at every corner, given as -40 / 125. The runs:
+"cal" is `signoff sim` of the calibration bench on the sources of 0f3414d; "lim" the limiter bench on c93b7c3;
+"ci" the clean-clone `.ci/run` of fbba1dc, stopped before its verdict, whose trim, modulator, integrator_loop
+and tap_load runs had finished; "run" `signoff run signoff/emetrim.toml` of 3a651d8, with the wire loads
+estimated before they were raised to the drawn core's; "core" the `core` bench on the extracted core (slow on
+c833f1e, tt and fast on af9ed95, before the LO's footer and header were drawn); "model" the `model` bench in
+`make sweep-level` on cb3d08f; "dec" the decimator benches on 88c92fb. Both configurations end SIGNOFF OPEN:
+every miss is on the pending list.
 
 | Row | Specification | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| chain_range, count error at 250 mV | at most 2 counts (tt) | 0.0042 | | | met | run |
+| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.24 | SLOW_READ | 0.44 | pending | cal |
+| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.164 | SLOW_CONV | 0.234 | pending (slow) | cal |
+| core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.250 | 0.155 | 0.293 | met | core |
+| residual_offset after trim, 10 samples a corner | at most 1 LSB | 0.41 (7 of 10) | 0.44 (9 of 10) | 0.64 (5 of 10) | pending | ci |
+| modulator_count, 4 inputs | at most 2 counts | 0.075 (1 of 4) | 0.070 | 0.156 (2 of 4) | pending | ci |
+| ota_phase_margin, lower of both phases | at least 55 deg | 69.7 / 66.8 | 71.7 / 68.0 | 67.6 / 65.7 | met | ci |
+| cm_phase_margin | at least 45 deg | 79.1 / 81.6 | 82.9 / 83.0 | 80.0 / 81.0 | met | ci |
 | supply_current, 120 mV tone | at most 2.6 mA (tt) | 2.14 mA | | | met | run |
 | chain_gain, 120 mV at the tap | 0.15 to 0.6 V/V | 0.233 | 0.120 | 0.276 | pending (slow) | run |
-| chain_count, 120 mV | at most 2 counts | 0.0044 | 0.0092 | 0.0044 to 0.0092 | met | run |
-| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.234 | 0.118 | stopped | pending | run |
-| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.13 | 1.17 | stopped | pending | run |
-| residual_offset after trim, 30 samples | at most 1 LSB | 0.44 (6 of 10) | 0.45 (9 of 10) | 0.49 (6 of 10) | pending | run |
-| limiter_full, -40 / 125 C | at most 0.2 dB | -0.13 / 0.27 | 0.01 / 0.55 | -0.25 / -0.33 | pending | lim |
-| modulator_count, 4 inputs | at most 2 counts | 0.075 (1 of 4) | 0.070 | 0.156 (2 of 4) | pending | run |
-| ota_phase_margin, -40 / 125 C, lower of both phases | at least 55 deg | 65.7 to 71.7 deg over all points | | | met | run |
-| cm_phase_margin, -40 / 125 C | at least 45 deg | 79.1 to 83.0 deg over all points | | | met | run |
-| tap_load (stretch) | at most 150 fF | 246 to 258 fF over corners | | | missed, gates nothing | run |
-| core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.250 | 0.154 | 0.293 | see pending | core |
-| model_read_error, 50/120/250 mV after calibration | at most 0.5 dB | 0.32 | 1.18 | 0.26 | pending (slow) | model |
-| model_agreement, against the schematic core | at most 5 % | 3.0 | 12.0 | 3.8 | pending (tool, slow) | model |
-| drift from 27 C (stretch) | at most 1.5 dB | 0.85 | 4.13 | 0.29 | missed at slow, gates nothing | model |
-| decimator rows | | | | | not built | |
+| chain_count, 120 mV | at most 2 counts | 0.0044 | 0.0092 | at most 0.0092 | met | run |
+| chain_range, 250 mV | at most 2 counts (tt) | 0.0042 | | | met | run |
+| limiter_full | at most 0.2 dB | -0.24 / -0.12 | -0.14 / 0.47 | -0.34 / -0.45 | pending (slow, 125 C) | lim |
+| model_read_error (model) | at most 0.5 dB | 0.32 | 1.18 | 0.26 | pending (slow) | model |
+| model_agreement (model against the schematic core) | at most 5 % | 3.0 | 12.0 | 3.8 | pending (slow) | model |
+| decimator_bench, decimator_reset (RTL) | 0 | 0, 0 | | | met | dec |
+| decimator_slack_slow, decimator_slack_fast (routed) | at least 0 ns | 0.346, 0.091 | | | met | dec |
+| decimator_routing | 0 violations | 0 | | | met | dec |
+| drift from a 27 C calibration (stretch, model) | at most 1.5 dB | 0.85 | 4.13 | 0.29 | missed at slow, gates nothing | model |
+| tap_load (stretch) | at most 150 fF | 257 | 244 | 258 | missed, gates nothing | ci |
 
 A figure that names "k of n" is the worst of the runs that finished; the others stopped in ngspice with
-'timestep too small', at a clock-phase edge or in the limiter's npn devices. "stopped" means that the 250 mV
-tap run of the calibration stopped so, and the row has no figure there. The drawn core passes DRC and LVS (131
-devices, 11 ports) and its layout fault is caught. The RF+ ladder that centres the LO phase loads RFIN, so the
-tap now sees about 250 fF.
-
-Rows not yet met, and every part of the specification not yet built, are listed with their reasons in
-`signoff/pending`, which CI prints. The datasheet (`doc/datasheet.rst`) has the per-corner figures, the
-crossings and the mismatch study, the design review (`doc/design_review.rst`) the findings and the runs that
-cover them, and `doc/failures.rst` the designs that did not work on the way.
+'timestep too small', in the limiter's npn13G2 devices or near a clock-phase edge. The misses at slow come
+from the LO's phase: the LO lags the tone at the ring by about 80 degrees at slow and -40 C against 28 to 48
+elsewhere. The specification judges read_error and conversion_gain on the extracted core, which the macro's
+configuration does not simulate yet, and the schematic's wire loads read lower than the drawn core (0.035
+against 0.155 V/V at slow). The drawn core passes DRC and LVS (131 devices, 11 ports) and its layout fault is
+caught. The RF+ ladder that centres the LO phase loads RFIN, so the tap sees about 250 fF. The datasheet has
+the offsets before and after trim, the noise estimate, the production trim of model parts, the crossings and
+the curves.
 
 ## Tools
 
