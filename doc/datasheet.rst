@@ -106,12 +106,16 @@ AM-PM, 50 to 250 mV, -40 / 125 C           0.65 / 1.48 deg 2.87 / 1.30 deg 1.44 
 LO phase at the ring, 50 mV, -40 / 125 C   -48.3 / -44.0   -80.4 / -70.6   -28.2 / -27.2   lim
 LO high / low at 50 mV, -40 C              1.114 / 0.046 V 0.909 / 0.072 V 1.199 / 0.083 V lim
 Tone-off LOP / LON, -40 C                  1.200 / 0.000 V 1.080 / 0.000 V 1.320 / 0.000 V lim
-LO duty cost at 50 mV, -40 / 125 C         0.06 / 0.24 dB  0.03 / 0.11 dB  0.17 / 0.33 dB  lim
+LO duty cost at 50 mV, -40 / 125 C         0.07 / 0.20 dB  0.04 / 0.13 dB  0.16 / 0.26 dB  duty
 Limiter and drivers, 50 mV, -40 / 125 C    1.63 / 2.33 mA  1.19 / 1.76 mA  2.28 / 3.07 mA  lim
 OTA DC gain, -40 / 125 C                   64.2 / 58.6 dB  63.5 / 55.5 dB  64.5 / 59.0 dB  ci
 ========================================== =============== =============== =============== =====
 
-"prod" is ``make production`` on c8695a2, which trims and calibrates four model parts a corner (the nominal
+"duty" is the limiter bench on 5e5346a, which takes each LO line's duty cycle from its interpolated
+crossings; the earlier bench counted samples above mid-supply, in steps of 1/80 of a period. At every point
+LON is high for less than half the period (0.42 to 0.48) and LOP for about half (0.46 to 0.53), which points
+at the header in series with LON's pMOS and the footer under LOP's nMOS rather than at mismatch. "prod" is
+``make production`` on c8695a2, which trims and calibrates four model parts a corner (the nominal
 part and three seeded offsets) from the block parameters of the "model" runs and reads 50, 120 and 250 mV.
 The noise is an estimate: ``.noise`` of the core with the LO at rest plus kT/C of the sampling capacitors,
 since ngspice has no periodic noise analysis (Model, below). The tap's input capacitance is the tap_load row
@@ -332,7 +336,9 @@ Mismatch
 --------
 
 ``make mismatch-quick`` ran the limiter and tap_load benches over ten fixed-seed samples at tt
-(``signoff/studies/mismatch.toml``), with the MOS limiter; it has not been run with the npn13G2 limiter. The LO duty-cycle cost of the limiter's offset at 50 mV is 0 to
-0.061 dB in nine samples and 0.243 dB in one, against the 0.05 dB of the error budget, and the tap arm's gain
-to RFIN differs from the test arm's by -0.0033 to +0.0033 dB. The calibration over the same ten samples
-(``make mismatch``) takes 60 to 90 CPU-minutes a sample and was not run.
+(``signoff/studies/mismatch.toml``, run of 5e5346a, schematic). The LO duty-cycle cost at 50 mV is 0.04 to
+0.35 dB over the samples (0.14 to 0.35 dB in eight of them), against the 0.05 dB of the error budget, and the
+tap arm's gain to RFIN differs from the test arm's by -0.0071 to +0.0087 dB. Most of the duty cost is the
+drivers' systematic skew above, which the nominal part shows too (0.07 dB at tt and -40 C, 0.20 dB at 125
+C). The calibration over the same ten samples (``make mismatch``) takes 60 to 90 CPU-minutes a sample and was
+not run.

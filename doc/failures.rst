@@ -489,6 +489,15 @@ A shunt on every node against the solver stops
    self-heating on (a thermal node of 0.43 pJ/K and 11 kK/W in a device with Nx = 1), which has not been tried
    off, because the schematic symbol passes only Nx.
 
+LO duty cycle counted in samples
+   The limiter bench took each LO line's duty cycle as the share of samples above mid-supply, with 80
+   samples a period, so the duty moved in steps of 0.0125 and the duty-cycle cost at 50 mV in steps of
+   about 0.03 to 0.09 dB, as large as the 0.05 dB budget it is held to. It now interpolates the mid-supply
+   crossings over one period of the window. The finer figures show a systematic skew: LON is high for 0.42
+   to 0.48 of the period at every point and LOP for 0.46 to 0.53 (limiter runs of 5e5346a), so the cost is
+   0.04 to 0.26 dB on the nominal part. The header over LON's pMOS and the footer under LOP's nMOS are the
+   likely cause; they are not resized yet, since the drawn core would have to follow.
+
 Model
 -----
 
