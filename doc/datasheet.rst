@@ -56,8 +56,8 @@ dec   ``signoff sim`` of the decimator benches on 88c92fb
 ================================== =============== =============== =============== ============== ===== ======
 Row                                tt              slow            fast            Specification  Run   Source
 ================================== =============== =============== =============== ============== ===== ======
-read_error, worst of 50/120/250 mV 0.24 dB         SLOW_READ       0.44 dB         at most 0.4 dB cal   sch.
-conversion_gain at 100 mV          0.164 V/V       SLOW_CONV       0.234 V/V       0.15 to 0.6    cal   sch.
+read_error, worst of 50/120/250 mV 0.24 dB         2.81 dB         0.44 dB         at most 0.4 dB cal   sch.
+conversion_gain at 100 mV          0.164 V/V       0.031 V/V       0.234 V/V       0.15 to 0.6    cal   sch.
 core_gain at 100 mV                0.250 V/V       0.155 V/V       0.293 V/V       0.15 to 0.6    core  extr.
 residual_offset, 10 samples        0.41 LSB (7/10) 0.44 LSB (9/10) 0.64 LSB (5/10) at most 1 LSB  ci    sch.
 modulator_count, 4 inputs          0.075 (1/4)     0.070           0.156 (2/4)     at most 2      ci    sch.

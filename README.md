@@ -34,8 +34,8 @@ every miss is on the pending list.
 
 | Row | Specification | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.24 | SLOW_READ | 0.44 | pending | cal |
-| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.164 | SLOW_CONV | 0.234 | pending (slow) | cal |
+| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.24 | 2.81 | 0.44 | pending | cal |
+| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.164 | 0.031 | 0.234 | pending (slow) | cal |
 | core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.250 | 0.155 | 0.293 | met | core |
 | residual_offset after trim, 10 samples a corner | at most 1 LSB | 0.41 (7 of 10) | 0.44 (9 of 10) | 0.64 (5 of 10) | pending | ci |
 | modulator_count, 4 inputs | at most 2 counts | 0.075 (1 of 4) | 0.070 | 0.156 (2 of 4) | pending | ci |
