@@ -96,12 +96,16 @@ the specification's ranges, and `make mismatch` (or `make mismatch-quick`, witho
 fixed-seed samples at tt; both configurations are in `signoff/studies/` and their results are in the datasheet.
 `make sweep-level` and `make sweep-temperature` run the `model` bench once a corner and then sweep the Python
 model's calibrated reading against tone level (50 to 250 mV in 1 dB steps) and temperature (-40 to 125 C);
-they write CSV files under `build/` and their results are in the datasheet.
+they write CSV files under `build/` and their results are in the datasheet. The level sweep also rewrites
+`doc/data/model_level.csv` and `doc/model_transfer.png`, and `make curves` rewrites the limiter's transfer
+(`doc/data/limiter_sweep.csv`, `doc/limiter_transfer.png`); these generated files are committed with their
+generator, `doc/plots.py`.
 
 ### Production trim
 
 `make production` (outside CI) runs the production sequence of `model/production.py` on the model's parts at
-tt, slow and fast, four fixed-seed samples each. The sequence sees a part only through its readings: a
+tt, slow and fast, four fixed-seed samples each, built from the block parameters that `make sweep-level`
+recorded under `build/sweeps`. The sequence sees a part only through its readings: a
 five-reading binary search over TRIM with the tone off, a sixth reading on the other side of mid-scale, the
 nearer of the two codes kept, then the 100 and 186 mV calibration tones (each the mean of 8 windows) and three
 tap tones whose levels it is not told. Every part gets `build/production/<corner>_<sample>.json`, written
