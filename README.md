@@ -75,7 +75,7 @@ the curves.
 | Icarus Verilog | runs the decimator's self-checking testbench and reset test |
 | Yosys, OpenROAD-flow-scripts | take the decimator through the PDK's stock flow (`flow/run.sh`), and OpenSTA times the routed database at the slow and fast Liberty corners |
 | IHP SG13G2 PDK | device models, symbols and standard cells under `$PDK_ROOT/ihp-sg13g2` |
-| Python 3, numpy, pytest, klayout | the count, calibration and trim measurements and their tests, and the GDS marker step (`requirements.txt`) |
+| Python 3, numpy, pytest, matplotlib, klayout | the measurements, the model and the production trim with their tests, the datasheet plots, and the GDS marker step (`requirements.txt`) |
 
 ## Commands
 
