@@ -3,9 +3,9 @@
 import re
 from pathlib import Path
 
+from decks import core_include
 from waves import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (0.050, 0.100, 0.250)
 PERIOD = 1 / 2.4e9
 
@@ -278,16 +278,6 @@ echo "core_vdiff_{index} = $&vdiff_{index}"
 echo "core_rfin_{index} = $&rfin_{index}"
 echo "core_ifcm_{index} = $&ifcm_{index}"
 """
-
-
-def core_include(netlist):
-    """The include line for the core's hierarchy, empty when the netlist already holds det_core."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise MeasureError(f"{netlist} is missing")
-    if re.search(r"(?im)^\.subckt\s+det_core\s", path.read_text(errors="replace")):
-        return ""
-    return f".include {ROOT}/spice/det_core.spice"
 
 
 def header_at(header, temp, folder):
