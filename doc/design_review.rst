@@ -131,7 +131,11 @@ one bench made while designing.
      - ``calibration`` prints RFIN and the IF common mode 0.6 us after the supply is up and at each window
        (cal run at slow: RFIN 1.4 to 1.5 mV and the IF common mode 1.6 to 1.9 mV below their window values at 0.6 us, and 6.5 mV for the 50 mV tap tone, so the 1 mV target is missed; at tt RFIN is 1.06 to 1.09 mV and the IF common mode 1.18 to 1.23 mV below, at fast 0.72 to 0.75 and 0.81 to 0.83 mV). The chain and trim benches print both at every window (CI run: RFIN 198.6 to 200.4 mV at every window; IF common mode 197.8 to 200.5 mV, but 192.6 to 193.9 mV with the tone on at slow, where the LO does not switch the ring). Private settling decks with the LO forced to the rails read RFIN within 0.85 mV at 0.6 us
        at slow before the limiter had its static state; at tt the integrator's start-up draws common-mode
-       charge for about 0.3 us and left RFIN 2.1 mV low at 0.6 us.
+       charge for about 0.3 us and left RFIN 2.1 mV low at 0.6 us. With the npn13G2 limiter and the drawn
+       core's wire loads (calibration runs of 0f3414d), RFIN is 1.2 to 1.4 mV (tt), 1.6 to 2.1 mV (slow) and
+       0.8 to 1.3 mV (fast) below its window value 0.6 us after the supply, and the IF common mode 1.3 to
+       1.4, 1.9 to 2.8 and 0.9 mV. The 1 mV target is still missed at tt and slow; every window opens 1.3 us
+       later. The 4-cycle shift moves a reading by at most 7.8 uV (tt), 11.7 uV (slow) and 1.7 uV (fast).
    * - RV-2
      - The modulator limit-cycles at slow (integrator +-0.4 V, DOUT in runs of nine).
      - blocker
