@@ -11,62 +11,29 @@ part's own process and temperature.
 Ports
 -----
 
-=============== ========= ===================================================================
-Port            Direction Function
-=============== ========= ===================================================================
-TAP             in        transmit-path tap, 50 to 250 mV peak, AC-coupled on chip
-TEST            in        test port, driven from a 50 Ohm source during calibration
-SEL             in        0 selects TAP, 1 selects TEST
-EN              in        0 powers the macro down
-TRIM0 to TRIM4  in        offset trim code, TRIM0 the LSB
-CLK             in        16 MHz modulator clock
-DOUT            out       modulator bit, one a clock cycle
-RST_N           in        decimator reset, asserted asynchronously, released synchronously
-READING[12:0]   out       ones counted in the last 4096 clock cycles (0 to 4096)
-VALID           out       high for one cycle when READING is loaded
-IBIAS           in        20 uA into the pin, the only bias source
-VREFP, VREFN    in        0.30 V and 0.10 V reference
-VDD, VSS        supply    1.08 to 1.32 V
-=============== ========= ===================================================================
-
-Results
--------
-
-Every row of the specification is below at each corner, with the run that made its figure and whether the
-figure comes from the model, the schematic (transistors with estimated wire loads) or the extracted layout.
-Corners are tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives and bipolars wcs) and fast (ff, 1.32 V,
-125 C, bcs). Rows that name both temperatures ran at -40 and 125 C at every corner, given as -40 / 125. The
-runs are:
-
-===== ==========================================================================================================
+=============== ========= ==========================================================================================================
 Run   What was run
 ===== ==========================================================================================================
-cal   ``signoff sim`` of the calibration bench at each corner on the sources of 0f3414d
-lim   ``signoff sim`` of the limiter bench on c93b7c3
-ci    the clean-clone ``.ci/run`` of fbba1dc, stopped before its verdict; its trim, modulator, integrator_loop
-      and tap_load runs had finished
-run   ``signoff run signoff/emetrim.toml`` of 3a651d8, with the wire loads estimated before they were raised to
-      the drawn core's node totals
-core  the ``core`` bench of ``signoff/det_core.toml``: slow on c833f1e, tt and fast on af9ed95 (before the
-      LO's footer and header were drawn); CI of fbba1dc passed the row at all three corners
-model the model bench runs of ``make sweep-level`` on cb3d08f
-dec   ``signoff sim`` of the decimator benches on 88c92fb
+ci    the clean-clone ``.ci/run`` of a13d762: ``signoff run`` of both configurations, 90.5 minutes on 8 cores
+lim   ``signoff sim`` of the limiter bench on c93b7c3 (the same figures as in ci)
+model the model bench runs of ``make sweep-level`` on cb3d08f (the same figures as in ci)
+dec   ``signoff sim`` of the decimator benches on 88c92fb (the same figures as in ci)
 ===== ==========================================================================================================
 
 ================================== =============== =============== =============== ============== ===== ======
 Row                                tt              slow            fast            Specification  Run   Source
 ================================== =============== =============== =============== ============== ===== ======
-read_error, worst of 50/120/250 mV 0.24 dB         2.81 dB         0.44 dB         at most 0.4 dB cal   sch.
-conversion_gain at 100 mV          0.164 V/V       0.031 V/V       0.234 V/V       0.15 to 0.6    cal   sch.
-core_gain at 100 mV                0.250 V/V       0.155 V/V       0.293 V/V       0.15 to 0.6    core  extr.
+read_error, worst of 50/120/250 mV 0.24 dB         2.81 dB         0.44 dB         at most 0.4 dB ci    sch.
+conversion_gain at 100 mV          0.164 V/V       0.031 V/V       0.234 V/V       0.15 to 0.6    ci    sch.
+core_gain at 100 mV                0.247 V/V       0.155 V/V       0.291 V/V       0.15 to 0.6    ci    extr.
 residual_offset, 10 samples        0.41 LSB (7/10) 0.44 LSB (9/10) 0.64 LSB (5/10) at most 1 LSB  ci    sch.
 modulator_count, 4 inputs          0.075 (1/4)     0.070           0.156 (2/4)     at most 2      ci    sch.
 ota_phase_margin, lower phase      69.7 / 66.8 deg 71.7 / 68.0 deg 67.6 / 65.7 deg at least 55    ci    sch.
 cm_phase_margin                    79.1 / 81.6 deg 82.9 / 83.0 deg 80.0 / 81.0 deg at least 45    ci    sch.
-supply_current, 120 mV tone        2.14 mA                                         at most 2.6    run   sch.
-chain_gain, 120 mV at the tap      0.233 V/V       0.120 V/V       0.276 V/V       0.15 to 0.6    run   sch.
-chain_count, 120 mV                0.0044          0.0092          <= 0.0092       at most 2      run   sch.
-chain_range, 250 mV                0.0042                                          at most 2      run   sch.
+supply_current, 120 mV tone        2.21 mA                                         at most 2.6    ci    sch.
+chain_gain, 120 mV at the tap      0.162 V/V       0.036 V/V       0.233 V/V       0.15 to 0.6    ci    sch.
+chain_count, 120 mV                0.0085          0.0068          0.0039          at most 2      ci    sch.
+chain_range, 250 mV                0.0069                                          at most 2      ci    sch.
 limiter_full                       -0.24 / -0.12   -0.14 / 0.47 dB -0.34 / -0.45   at most 0.2 dB lim   sch.
 model_read_error                   0.32 dB         1.18 dB         0.26 dB         at most 0.5 dB model model
 model_agreement                    3.0 %           12.0 %          3.8 %           at most 5 %    model model
@@ -81,7 +48,8 @@ tap_load (stretch)                 257 fF          244 fF          258 fF       
 
 A figure that names "k/n" is the worst of the k runs that finished; the others stopped in ngspice with
 'timestep too small', in the limiter's npn13G2 devices or at a clock-phase edge. The rows that miss are in
-``signoff/pending`` with their reasons, and both configurations end SIGNOFF OPEN. The main cause at slow is
+``signoff/pending`` with their reasons. In ci the macro's configuration ended SIGNOFF OPEN and the drawn
+core's SIGNOFF PASS. The main cause at slow is
 the LO's phase: the bipolar stages lag about the same at every corner, but the one CMOS inverter a line lags
 57 degrees at slow and -40 C against 14 at fast and 125 C, so the LO lags the tone at the ring by about 80
 degrees there (limiter bench). The specification judges read_error and conversion_gain on the extracted core,

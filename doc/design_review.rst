@@ -242,8 +242,11 @@ Review of the revised plan
      - The CI run took 67.8 minutes and 174 CPU-minutes with the calibration stopped at its 30-minute limit at every corner; the core's configuration alone took 21.9 minutes and 33 CPU-minutes. With the calibration's limit raised, a whole run adds about 200 CPU-minutes. The aim of 200 CPU-minutes and 12 minutes for the longest run is not met: the
        calibration's tone runs take 10 to 18 minutes each with the new limiter, and the extracted core's
        runs 10 to 13 minutes. With the npn13G2 limiter and the redrawn core, CI of fbba1dc took 83 minutes
-       (5001 s) from start to verdict, and the extracted core's corner runs about 27 CPU-minutes each. The
-       model bench takes 3 to 4 CPU-minutes a corner and the decimator's flow about 3.
+       (5001 s) from start to verdict. The clean-clone ``.ci/run`` of a13d762, with the model bench (3 to 4
+       CPU-minutes a corner), the decimator and its flow (about 3 CPU-minutes) and the model fault added,
+       took 90.5 minutes and 642 CPU-minutes on 8 cores; the extracted core's corner runs took up to 85
+       minutes each beside the macro's calibration, so their time-out is now 150 minutes. The aims are not
+       met.
    * - DR-15
      - The calibration mixed sums of windows with single readings.
      - minor

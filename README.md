@@ -23,36 +23,32 @@ TEST --[arm B]--+   rf_switch, SEL       +--> limiter: 3 CML stages + CMOS LO dr
 
 Figures are from the schematic (transistors, estimated wire loads) unless the row says extracted, model or
 RTL. Corners: tt (1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives and bipolars wcs), fast (ff, 1.32 V, 125 C,
-bcs); rows that name both temperatures ran at -40 and 125 C at every corner, given as -40 / 125. The runs:
-"cal" is `signoff sim` of the calibration bench on the sources of 0f3414d; "lim" the limiter bench on c93b7c3;
-"ci" the clean-clone `.ci/run` of fbba1dc, stopped before its verdict, whose trim, modulator, integrator_loop
-and tap_load runs had finished; "run" `signoff run signoff/emetrim.toml` of 3a651d8, with the wire loads
-estimated before they were raised to the drawn core's; "core" the `core` bench on the extracted core (slow on
-c833f1e, tt and fast on af9ed95, before the LO's footer and header were drawn); "model" the `model` bench in
-`make sweep-level` on cb3d08f; "dec" the decimator benches on 88c92fb. Both configurations end SIGNOFF OPEN:
-every miss is on the pending list.
+bcs); rows that name both temperatures ran at -40 and 125 C at every corner, given as -40 / 125. Every figure
+is from "ci", the clean-clone `.ci/run` of a13d762 (`signoff run` of both configurations, 90.5 minutes and
+about 640 CPU-minutes on 8 cores). The macro's configuration ended SIGNOFF OPEN, with every miss on the
+pending list, and the drawn core's SIGNOFF PASS.
 
-| Row | Specification | tt | slow | fast | Status | Run |
-|---|---|---|---|---|---|---|
-| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.24 | 2.81 | 0.44 | pending | cal |
-| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.164 | 0.031 | 0.234 | pending (slow) | cal |
-| core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.250 | 0.155 | 0.293 | met | core |
-| residual_offset after trim, 10 samples a corner | at most 1 LSB | 0.41 (7 of 10) | 0.44 (9 of 10) | 0.64 (5 of 10) | pending | ci |
-| modulator_count, 4 inputs | at most 2 counts | 0.075 (1 of 4) | 0.070 | 0.156 (2 of 4) | pending | ci |
-| ota_phase_margin, lower of both phases | at least 55 deg | 69.7 / 66.8 | 71.7 / 68.0 | 67.6 / 65.7 | met | ci |
-| cm_phase_margin | at least 45 deg | 79.1 / 81.6 | 82.9 / 83.0 | 80.0 / 81.0 | met | ci |
-| supply_current, 120 mV tone | at most 2.6 mA (tt) | 2.14 mA | | | met | run |
-| chain_gain, 120 mV at the tap | 0.15 to 0.6 V/V | 0.233 | 0.120 | 0.276 | pending (slow) | run |
-| chain_count, 120 mV | at most 2 counts | 0.0044 | 0.0092 | at most 0.0092 | met | run |
-| chain_range, 250 mV | at most 2 counts (tt) | 0.0042 | | | met | run |
-| limiter_full | at most 0.2 dB | -0.24 / -0.12 | -0.14 / 0.47 | -0.34 / -0.45 | pending (slow, 125 C) | lim |
-| model_read_error (model) | at most 0.5 dB | 0.32 | 1.18 | 0.26 | pending (slow) | model |
-| model_agreement (model against the schematic core) | at most 5 % | 3.0 | 12.0 | 3.8 | pending (slow) | model |
-| decimator_bench, decimator_reset (RTL) | 0 | 0, 0 | | | met | dec |
-| decimator_slack_slow, decimator_slack_fast (routed) | at least 0 ns | 0.346, 0.091 | | | met | dec |
-| decimator_routing | 0 violations | 0 | | | met | dec |
-| drift from a 27 C calibration (stretch, model) | at most 1.5 dB | 0.85 | 4.13 | 0.29 | missed at slow, gates nothing | model |
-| tap_load (stretch) | at most 150 fF | 257 | 244 | 258 | missed, gates nothing | ci |
+| Row | Specification | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.24 | 2.81 | 0.44 | pending |
+| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.164 | 0.031 | 0.234 | pending (slow) |
+| core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.247 | 0.155 | 0.291 | met |
+| residual_offset after trim, 10 samples a corner | at most 1 LSB | 0.41 (7 of 10) | 0.44 (9 of 10) | 0.64 (5 of 10) | pending |
+| modulator_count, 4 inputs | at most 2 counts | 0.075 (1 of 4) | 0.070 | 0.156 (2 of 4) | pending |
+| ota_phase_margin, lower of both phases | at least 55 deg | 69.7 / 66.8 | 71.7 / 68.0 | 67.6 / 65.7 | met |
+| cm_phase_margin | at least 45 deg | 79.1 / 81.6 | 82.9 / 83.0 | 80.0 / 81.0 | met |
+| supply_current, 120 mV tone | at most 2.6 mA (tt) | 2.21 mA | | | met |
+| chain_gain, 120 mV at the tap | 0.15 to 0.6 V/V | 0.162 | 0.036 | 0.233 | pending (slow) |
+| chain_count, 120 mV | at most 2 counts | 0.0085 | 0.0068 | 0.0039 | met |
+| chain_range, 250 mV | at most 2 counts (tt) | 0.0069 | | | met |
+| limiter_full | at most 0.2 dB | -0.24 / -0.12 | -0.14 / 0.47 | -0.34 / -0.45 | pending (slow, 125 C) |
+| model_read_error (model) | at most 0.5 dB | 0.32 | 1.18 | 0.26 | pending (slow) |
+| model_agreement (model against the schematic core) | at most 5 % | 3.0 | 12.0 | 3.8 | pending (slow) |
+| decimator_bench, decimator_reset (RTL) | 0 | 0, 0 | | | met |
+| decimator_slack_slow, decimator_slack_fast (routed) | at least 0 ns | 0.346, 0.091 | | | met |
+| decimator_routing | 0 violations | 0 | | | met |
+| drift from a 27 C calibration (stretch, model) | at most 1.5 dB | 0.85 | 4.13 | 0.29 | missed at slow, gates nothing |
+| tap_load (stretch) | at most 150 fF | 257 | 244 | 258 | missed, gates nothing |
 
 A figure that names "k of n" is the worst of the runs that finished; the others stopped in ngspice with
 'timestep too small', in the limiter's npn13G2 devices or near a clock-phase edge. The misses at slow come
