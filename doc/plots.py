@@ -39,15 +39,19 @@ def limiter_rows(log, corner):
     return rows
 
 
+def write_data(rows, target, source):
+    with open(target, "w", newline="") as handle:
+        handle.write(f"# written by doc/plots.py from {source}\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
 def write_limiter_data(logs, target):
     rows = []
     for corner, log in logs:
         rows += limiter_rows(log, corner)
-    with open(target, "w", newline="") as handle:
-        handle.write("# written by doc/plots.py from make curves (limiter_sweep bench, schematic)\n")
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    write_data(rows, target, "make curves (limiter_sweep bench, schematic)")
 
 
 def read_data(path):
@@ -59,13 +63,18 @@ def read_data(path):
     return rows
 
 
+def corner_rows(rows, corner, data):
+    points = [row for row in rows if row["corner"] == corner]
+    if not points:
+        raise DataError(f"{data} has no {corner} rows")
+    return points
+
+
 def plot_limiter(data, target):
     rows = read_data(data)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
     for corner in CORNERS:
-        points = [row for row in rows if row["corner"] == corner]
-        if not points:
-            raise DataError(f"{data} has no {corner} rows")
+        points = corner_rows(rows, corner, data)
         level = [float(row["tone_mv"]) for row in points]
         upper.plot(level, [1e3 * float(row["o3_v"]) for row in points], marker="o", label=corner)
         lower.plot(level, [float(row["phase_deg"]) for row in points], marker="o", label=corner)
@@ -105,21 +114,14 @@ def model_rows(sweeps):
 
 
 def write_model_data(sweeps, target):
-    rows = model_rows(sweeps)
-    with open(target, "w", newline="") as handle:
-        handle.write("# written by doc/plots.py from make sweep-level (model, schematic block parameters)\n")
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    write_data(model_rows(sweeps), target, "make sweep-level (model, schematic block parameters)")
 
 
 def plot_model(data, target):
     rows = read_data(data)
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
     for corner in CORNERS:
-        points = [row for row in rows if row["corner"] == corner]
-        if not points:
-            raise DataError(f"{data} has no {corner} rows")
+        points = corner_rows(rows, corner, data)
         level = [float(row["tone_mv"]) for row in points]
         upper.plot(level, [float(row["output_mv"]) for row in points], marker=".", label=corner)
         lower.plot([value for value, row in zip(level, points) if row["error_db"]],
