@@ -1,9 +1,9 @@
 Emetrim datasheet
 =================
 
-Emetrim reads the amplitude of a 2.4 GHz tone on a transmit-path tap to within 0.5 dB after a two-point
-calibration, from -40 to 125 C on a 1.08 to 1.32 V supply, so that a tester can check a radio's output level
-without an RF instrument. The tone is multiplied by its own limited copy in a passive mixer, a first-order
+Emetrim reads the amplitude of a 2.4 GHz tone on a transmit-path tap, and is specified to read it within 0.5
+dB after a two-point calibration, from -40 to 125 C on a 1.08 to 1.32 V supply, so that a tester can check a
+radio's output level without an RF instrument. The tone is multiplied by its own limited copy in a passive mixer, a first-order
 delta-sigma modulator turns the filtered output into one bit per 16 MHz clock cycle, and a decimator counts
 the ones over 4096 cycles. Two tones of known level through the test port calibrate gain and offset at the
 part's own process and temperature.
@@ -11,19 +11,43 @@ part's own process and temperature.
 Ports
 -----
 
-=============== ========= ==========================================================================================================
-Run   What was run
-===== ==========================================================================================================
-ci    the clean-clone ``.ci/run`` of a13d762: ``signoff run`` of both configurations, 90.5 minutes on 8 cores
-lim   ``signoff sim`` of the limiter bench on c93b7c3 (the same figures as in ci)
-model the model bench runs of ``make sweep-level`` on cb3d08f (the same figures as in ci)
-dec   ``signoff sim`` of the decimator benches on 88c92fb (the same figures as in ci)
-===== ==========================================================================================================
+=============== ========= ============================================ ===================================================
+Port            Direction Level                                        Function
+=============== ========= ============================================ ===================================================
+TAP             in        2.4 GHz tone, 50 to 250 mV peak, from a      transmit-path tap, read while SEL is low
+                          50 Ohm source, AC-coupled on chip
+TEST            in        2.4 GHz tone from a 50 Ohm source,           calibration port, read while SEL is high
+                          100 and 186 mV peak, AC-coupled on chip
+SEL             in        CMOS                                         low selects TAP, high selects TEST
+EN              in        CMOS                                         high runs the macro; low turns off the bias and
+                                                                       both arms, stops the clock phases and holds DOUT
+                                                                       low
+TRIM[4:0]       in        CMOS, static                                 offset trim code, TRIM4 the MSB, mid-scale at 16
+CLK             in        CMOS, 16 MHz                                 modulator and decimator clock
+DOUT            out       CMOS                                         modulator bit, one a CLK cycle
+IBIAS           in        20 uA into the pin                           the only bias current
+VREFP           in        0.30 V                                       upper reference
+VREFN           in        0.10 V                                       lower reference
+VDD, VSS        supply    1.08 to 1.32 V                               one supply
+RST_N           in        CMOS, low asserts                            decimator reset, released through two flops
+READING[12:0]   out       CMOS                                         ones counted over 4096 CLK cycles (0 to 4096)
+VALID           out       CMOS                                         high for the CLK cycle in which READING loads
+=============== ========= ============================================ ===================================================
+
+A tone level is the peak open-circuit voltage of its 50 Ohm source, and both arms present the same load, so
+a level means the same at either port. VREFP - VREFN sets the modulator's full scale to +-0.2 V, and their
+mean, 0.20 V, is the DC level of the RF and IF nodes. The limiter's, OTA's and trim DAC's tails are all
+mirrored from IBIAS, so IBIAS must be 20 uA. Another ordinary value, 10 or 50 uA say, moves the limiter's
+gain, the trim step and the supply current, and none of the figures below holds for it.
+
+Results
+-------
 
 ================================== =============== =============== =============== ============== ===== ======
 Row                                tt              slow            fast            Specification  Run   Source
 ================================== =============== =============== =============== ============== ===== ======
-read_error, worst of 50/120/250 mV 0.24 dB         2.81 dB         0.44 dB         at most 0.4 dB ci    sch.
+read_error, worst of 50/120/250 mV 0.24 dB (sch.)  2.81 dB (sch.)  0.44 dB (sch.)  at most 0.4 dB ci    sch.
+                                   fails on extr.  fails on extr.  fails on extr.
 conversion_gain at 100 mV          0.164 V/V       0.031 V/V       0.234 V/V       0.15 to 0.6    ci    sch.
 core_gain at 100 mV                0.247 V/V       0.155 V/V       0.291 V/V       0.15 to 0.6    ci    extr.
 residual_offset, 10 samples        0.41 LSB (7/10) 0.44 LSB (9/10) 0.64 LSB (5/10) at most 1 LSB  ci    sch.
@@ -36,7 +60,9 @@ chain_count, 120 mV                0.0085          0.0068          0.0039       
 chain_range, 250 mV                0.0069                                          at most 2      ci    sch.
 limiter_full                       -0.24 / -0.12   -0.14 / 0.47 dB -0.34 / -0.45   at most 0.2 dB lim   sch.
 model_read_error                   0.32 dB         1.18 dB         0.26 dB         at most 0.5 dB model model
-model_agreement                    3.0 %           12.0 %          3.8 %           at most 5 %    model model
+model_agreement, schematic core    3.0 %           12.0 %          3.8 %           at most 5 %    model model
+model_agreement, extracted core    30 % low        75 % low        18 % low        at most 5 %    model model
+                                                                                                  ci    extr.
 decimator_bench                    0 failures                                      0              dec   RTL
 decimator_reset                    0 unknown bits                                  0              dec   RTL
 decimator_slack_slow               0.346 ns                                        at least 0     dec   routed
@@ -46,16 +72,31 @@ drift (stretch)                    0.85 dB         4.13 dB         0.29 dB      
 tap_load (stretch)                 257 fF          244 fF          258 fF          at most 150 fF ci    sch.
 ================================== =============== =============== =============== ============== ===== ======
 
+===== ==========================================================================================================
+Run   What was run
+===== ==========================================================================================================
+ci    the clean-clone ``.ci/run`` of a13d762: ``signoff run`` of both configurations, 90.5 minutes on 8 cores
+lim   ``signoff sim`` of the limiter bench on c93b7c3 (the same figures as in ci)
+model the model bench runs of ``make sweep-level`` on cb3d08f (the same figures as in ci)
+dec   ``signoff sim`` of the decimator benches on 88c92fb (the same figures as in ci)
+===== ==========================================================================================================
+
+"sch." is the schematic core (``det_core.spice`` with estimated wire loads) and "extr." the drawn core,
+extracted. The specification judges read_error, conversion_gain and model_agreement on the extracted core,
+which the macro's configuration does not simulate yet, so its read_error and conversion_gain figures above
+are the schematic core's. On the extracted core read_error fails at every corner, so the 0.24 dB at tt is
+not a pass. The model takes its parameters from the schematic blocks and reads 0.173, 0.039 and 0.238 V/V at
+100 mV, 30, 75 and 18 % below the extracted core's core_gain, so model_agreement fails at every corner, and
+model_read_error is not shown met at any corner while the model follows the schematic core. The tap_load
+figures are the schematic core's too, and the drawn core loads the tap more.
+
 A figure that names "k/n" is the worst of the k runs that finished; the others stopped in ngspice with
 'timestep too small', in the limiter's npn13G2 devices or at a clock-phase edge. The rows that miss are in
 ``signoff/pending`` with their reasons. In ci the macro's configuration ended SIGNOFF OPEN and the drawn
-core's SIGNOFF PASS. The main cause at slow is
-the LO's phase: the bipolar stages lag about the same at every corner, but the one CMOS inverter a line lags
-57 degrees at slow and -40 C against 14 at fast and 125 C, so the LO lags the tone at the ring by about 80
-degrees there (limiter bench). The specification judges read_error and conversion_gain on the extracted core,
-which the macro's configuration does not simulate yet, and the schematic's wire loads, each an extracted
-node total put to ground, read lower than the drawn core (0.035 against 0.155 V/V at slow in the model bench
-and the core bench).
+core's SIGNOFF PASS. The main cause at slow is the LO's phase: the bipolar stages lag about the same at every
+corner, but the one CMOS inverter a line lags 57 degrees at slow and -40 C against 14 at fast and 125 C, so
+the LO lags the tone at the ring by about 80 degrees there (limiter bench). The schematic's wire loads, each an extracted node total put to ground, read
+lower than the drawn core (0.035 against 0.155 V/V at slow in the model bench and the core bench).
 
 Other figures
 ~~~~~~~~~~~~~
@@ -87,8 +128,8 @@ at the header in series with LON's pMOS and the footer under LOP's nMOS rather t
 part and three seeded offsets) from the block parameters of the "model" runs and reads 50, 120 and 250 mV.
 The noise is an estimate: ``.noise`` of the core with the LO at rest plus kT/C of the sampling capacitors,
 since ngspice has no periodic noise analysis (Model, below). The tap's input capacitance is the tap_load row
-above; the RF+ ladder that centres the LO phase loads RFIN, so it is about 250 fF against the 150 fF stretch
-row.
+above. The RF+ ladder that centres the LO phase loads RFIN, so with the schematic core it is about 250 fF
+against the 150 fF stretch row, and the drawn core loads the tap more.
 
 .. image:: model_transfer.png
    :width: 420
@@ -220,7 +261,9 @@ Calibrated read error, worst tone (model)    0.32 dB        1.18 dB        0.26 
 Filtered-output share of it (model)          0.23 dB        1.18 dB        0.32 dB
 Model gain at 100 mV                         0.173 V/V      0.039 V/V      0.238 V/V
 Core gain at 100 mV (schematic)              0.168 V/V      0.035 V/V      0.247 V/V
-Model against core                           3.0 %          12.0 %         3.8 %          at most 5
+Core gain at 100 mV (extracted, ci)          0.247 V/V      0.155 V/V      0.291 V/V
+Model against the schematic core             3.0 %          12.0 %         3.8 %
+Model against the extracted core             30 % low       75 % low       18 % low       at most 5
 Drift from a 27 C calibration (stretch)      0.85 dB        4.13 dB        0.29 dB        at most 1.5
 LO phase at 50 / 250 mV (limiter runs)       -45.0 / -46.4  -80.7 / -77.9  -27.2 / -30.3
 Offset at code 16, before trim               0.19 mV        0.15 mV        0.63 mV
@@ -230,7 +273,11 @@ Reading noise, 4096 cycles (estimate)        0.042 counts   0.035 counts   0.051
 CPU time of the bench, of it the core run    215 s, 154 s   160 s, 104 s   209 s, 146 s
 ============================================ ============== ============== ============== ===============
 
-The figures are from the model bench runs of ``make sweep-level`` (commits 89d8d60 to cb3d08f). The slow
+The figures are from the model bench runs of ``make sweep-level`` (commits 89d8d60 to cb3d08f), except the
+extracted core's gain, which is the core bench's in ci. The specification holds the model to the extracted
+core, against which it fails at every corner. CI compares it with the schematic core, for the reason above. The model's read error is its own reading of
+the schematic blocks, so model_read_error is not shown met at any corner while the model follows the
+schematic core. The slow
 column is at -40 C and the fast column at 125 C, as their corners are; the LO phase at slow is
 taken at -40 C. The offsets are those of the nominal part (no mismatch draw): the core and trim DAC at code 16
 with the tone off, and at the nearest code. The part model adds a seeded draw with a sigma of 1.9 mV.

@@ -338,3 +338,22 @@ signoff/emetrim.toml limiter``, schematic, the design as merged) at tt, slow and
      - A footer under LOP's nMOS and a header over LON's pMOS, opened by the tone detector.
      - Tone-off LO at both rails at all six points and at the ff, 1.08 V, 125 C crossing. The LO's duty
        cost at 50 mV is 0.06 to 0.33 dB against the 0.05 dB budget, from the drivers' own skew.
+
+Review of the results tables
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 42
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its result
+   * - DOC-1
+     - read_error, model_agreement and model_read_error called met, and the tap load given, from the
+       schematic core rather than the extracted one.
+     - major
+     - Schematic figures labelled; failures on the extracted core stated.
+     - Results tables and ``signoff/pending``.

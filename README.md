@@ -30,8 +30,8 @@ pending list, and the drawn core's SIGNOFF PASS.
 
 | Row | Specification | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| read_error, 50/120/250 mV after calibration | at most 0.4 dB | 0.24 | 2.81 | 0.44 | pending |
-| conversion_gain at 100 mV | 0.15 to 0.6 V/V | 0.164 | 0.031 | 0.234 | pending (slow) |
+| read_error, 50/120/250 mV after calibration, schematic core | at most 0.4 dB | 0.24 | 2.81 | 0.44 | pending: fails at every corner on the extracted core, on which it is judged |
+| conversion_gain at 100 mV, schematic core | 0.15 to 0.6 V/V | 0.164 | 0.031 | 0.234 | pending: judged on the extracted core, not yet simulated in the macro |
 | core_gain, extracted core at 100 mV | 0.15 to 0.6 V/V | 0.247 | 0.155 | 0.291 | met |
 | residual_offset after trim, 10 samples a corner | at most 1 LSB | 0.41 (7 of 10) | 0.44 (9 of 10) | 0.64 (5 of 10) | pending |
 | modulator_count, 4 inputs | at most 2 counts | 0.075 (1 of 4) | 0.070 | 0.156 (2 of 4) | pending |
@@ -42,23 +42,27 @@ pending list, and the drawn core's SIGNOFF PASS.
 | chain_count, 120 mV | at most 2 counts | 0.0085 | 0.0068 | 0.0039 | met |
 | chain_range, 250 mV | at most 2 counts (tt) | 0.0069 | | | met |
 | limiter_full | at most 0.2 dB | -0.24 / -0.12 | -0.14 / 0.47 | -0.34 / -0.45 | pending (slow, 125 C) |
-| model_read_error (model) | at most 0.5 dB | 0.32 | 1.18 | 0.26 | pending (slow) |
-| model_agreement (model against the schematic core) | at most 5 % | 3.0 | 12.0 | 3.8 | pending (slow) |
+| model_read_error (model of the schematic core) | at most 0.5 dB | 0.32 | 1.18 | 0.26 | pending: not shown met at any corner while the model follows the schematic core |
+| model_agreement, model against the schematic core (the comparison that CI makes) | at most 5 % | 3.0 | 12.0 | 3.8 | pending (slow) |
+| model_agreement, model (0.173 / 0.039 / 0.238 V/V) against core_gain of the extracted core | at most 5 % | 30 low | 75 low | 18 low | pending: fails at every corner |
 | decimator_bench, decimator_reset (RTL) | 0 | 0, 0 | | | met |
 | decimator_slack_slow, decimator_slack_fast (routed) | at least 0 ns | 0.346, 0.091 | | | met |
 | decimator_routing | 0 violations | 0 | | | met |
 | drift from a 27 C calibration (stretch, model) | at most 1.5 dB | 0.85 | 4.13 | 0.29 | missed at slow, gates nothing |
-| tap_load (stretch) | at most 150 fF | 257 | 244 | 258 | missed, gates nothing |
+| tap_load (stretch), schematic core | at most 150 fF | 257 | 244 | 258 | missed, gates nothing; the drawn core loads the tap more |
 
 A figure that names "k of n" is the worst of the runs that finished; the others stopped in ngspice with
 'timestep too small', in the limiter's npn13G2 devices or near a clock-phase edge. The misses at slow come
 from the LO's phase: the LO lags the tone at the ring by about 80 degrees at slow and -40 C against 28 to 48
-elsewhere. The specification judges read_error and conversion_gain on the extracted core, which the macro's
-configuration does not simulate yet, and the schematic's wire loads read lower than the drawn core (0.035
-against 0.155 V/V at slow). The drawn core passes DRC and LVS (131 devices, 11 ports) and its layout fault is
-caught. The RF+ ladder that centres the LO phase loads RFIN, so the tap sees about 250 fF. The datasheet has
-the offsets before and after trim, the noise estimate, the production trim of model parts, the crossings and
-the curves.
+elsewhere. The specification judges read_error, conversion_gain and model_agreement on the extracted core,
+which the macro's configuration does not simulate yet, so the macro's figures in those rows are the schematic
+core's. The schematic's wire loads read lower than the drawn core (0.035 against 0.155 V/V at slow), and
+read_error fails on the extracted core at every corner. The model takes its parameters from the schematic
+blocks, so it is 18 to 75 % below the extracted core and its read error says nothing about the drawn core. The
+drawn core passes DRC and LVS (131 devices, 11 ports) and its layout fault is caught. The RF+ ladder that
+centres the LO phase loads RFIN, so the tap sees about 250 fF with the schematic core, and more with the drawn
+one. The datasheet has the ports, the offsets before and after trim, the noise estimate, the production trim
+of model parts, the crossings and the curves.
 
 ## Tools
 
