@@ -1,44 +1,43 @@
 Emetrim datasheet
 =================
 
-Emetrim reads the amplitude of a 2.4 GHz tone on a transmit-path tap, and is specified to read it within 0.5
-dB after a two-point calibration, from -40 to 125 C on a 1.08 to 1.32 V supply, so that a tester can check a
-radio's output level without an RF instrument. The tone is multiplied by its own limited copy in a passive mixer, a first-order
-delta-sigma modulator turns the filtered output into one bit per 16 MHz clock cycle, and a decimator counts
-the ones over 4096 cycles. Two tones of known level through the test port calibrate gain and offset at the
-part's own process and temperature.
+Emetrim reads the amplitude of a 2.4 GHz tone on a transmit-path tap, and is specified to read it within
+0.5 dB after a two-point calibration, from -40 to 125 C on a 1.08 to 1.32 V supply, so that a tester can check
+a radio's output level without an RF instrument. The tone is multiplied by its own limited copy in a passive
+mixer, a first-order delta-sigma modulator turns the filtered output into one bit per 16 MHz clock cycle, and
+a decimator counts the ones over 4096 cycles. Two tones of known level through the test port calibrate gain
+and offset at the part's own process and temperature.
 
 Ports
 -----
 
-=============== ========= ============================================ ===================================================
-Port            Direction Level                                        Function
-=============== ========= ============================================ ===================================================
-TAP             in        2.4 GHz tone, 50 to 250 mV peak, from a      transmit-path tap, read while SEL is low
-                          50 Ohm source, AC-coupled on chip
-TEST            in        2.4 GHz tone from a 50 Ohm source,           calibration port, read while SEL is high
-                          100 and 186 mV peak, AC-coupled on chip
-SEL             in        CMOS                                         low selects TAP, high selects TEST
-EN              in        CMOS                                         high runs the macro; low turns off the bias and
-                                                                       both arms, stops the clock phases and holds DOUT
-                                                                       low
-TRIM[4:0]       in        CMOS, static                                 offset trim code, TRIM4 the MSB, mid-scale at 16
-CLK             in        CMOS, 16 MHz                                 modulator and decimator clock
-DOUT            out       CMOS                                         modulator bit, one a CLK cycle
-IBIAS           in        20 uA into the pin                           the only bias current
-VREFP           in        0.30 V                                       upper reference
-VREFN           in        0.10 V                                       lower reference
-VDD, VSS        supply    1.08 to 1.32 V                               one supply
-RST_N           in        CMOS, low asserts                            decimator reset, released through two flops
-READING[12:0]   out       CMOS                                         ones counted over 4096 CLK cycles (0 to 4096)
-VALID           out       CMOS                                         high for the CLK cycle in which READING loads
-=============== ========= ============================================ ===================================================
+============= ========= ================================== ====================================================
+Port          Direction Level                              Function
+============= ========= ================================== ====================================================
+TAP           in        2.4 GHz tone, 50 to 250 mV peak,   transmit-path tap, read while SEL is low
+                        from a 50 Ohm source, AC-coupled
+TEST          in        2.4 GHz tone, 100 and 186 mV peak, calibration port, read while SEL is high
+                        from a 50 Ohm source, AC-coupled
+SEL           in        CMOS                               low selects TAP, high selects TEST
+EN            in        CMOS                               high runs the macro; low turns off the bias and
+                                                           both arms, stops the clock phases and holds DOUT low
+TRIM[4:0]     in        CMOS, static                       offset trim code, TRIM4 the MSB, mid-scale at 16
+CLK           in        CMOS, 16 MHz                       modulator and decimator clock
+DOUT          out       CMOS                               modulator bit, one a CLK cycle
+IBIAS         in        20 uA into the pin                 the only bias current
+VREFP         in        0.30 V                             upper reference
+VREFN         in        0.10 V                             lower reference
+VDD, VSS      supply    1.08 to 1.32 V                     one supply
+RST_N         in        CMOS, low asserts                  decimator reset, released through two flops
+READING[12:0] out       CMOS                               ones counted over 4096 CLK cycles (0 to 4096)
+VALID         out       CMOS                               high for the CLK cycle in which READING loads
+============= ========= ================================== ====================================================
 
-A tone level is the peak open-circuit voltage of its 50 Ohm source, and both arms present the same load, so
-a level means the same at either port. VREFP - VREFN sets the modulator's full scale to +-0.2 V, and their
-mean, 0.20 V, is the DC level of the RF and IF nodes. The limiter's, OTA's and trim DAC's tails are all
-mirrored from IBIAS, so IBIAS must be 20 uA. Another ordinary value, 10 or 50 uA say, moves the limiter's
-gain, the trim step and the supply current, and none of the figures below holds for it.
+A tone level is the peak open-circuit voltage of its 50 Ohm source, and the two arms are identical, so a level
+means the same at either port. VREFP - VREFN sets the modulator's full scale to +-0.2 V, and their mean,
+0.20 V, is the DC level of the RF and IF nodes. The limiter's, OTA's and trim DAC's tails are all mirrored
+from IBIAS, so IBIAS must be 20 uA. Another ordinary value, 10 or 50 uA say, moves the limiter's gain, the
+trim step and the supply current, and none of the figures below holds for it.
 
 Results
 -------
@@ -95,8 +94,9 @@ A figure that names "k/n" is the worst of the k runs that finished; the others s
 ``signoff/pending`` with their reasons. In ci the macro's configuration ended SIGNOFF OPEN and the drawn
 core's SIGNOFF PASS. The main cause at slow is the LO's phase: the bipolar stages lag about the same at every
 corner, but the one CMOS inverter a line lags 57 degrees at slow and -40 C against 14 at fast and 125 C, so
-the LO lags the tone at the ring by about 80 degrees there (limiter bench). The schematic's wire loads, each an extracted node total put to ground, read
-lower than the drawn core (0.035 against 0.155 V/V at slow in the model bench and the core bench).
+the LO lags the tone at the ring by about 80 degrees there (limiter bench). The schematic's wire loads, each
+an extracted node total put to ground, read lower than the drawn core (0.035 against 0.155 V/V at slow in the
+model bench and the core bench).
 
 Other figures
 ~~~~~~~~~~~~~
@@ -275,12 +275,12 @@ CPU time of the bench, of it the core run    215 s, 154 s   160 s, 104 s   209 s
 
 The figures are from the model bench runs of ``make sweep-level`` (commits 89d8d60 to cb3d08f), except the
 extracted core's gain, which is the core bench's in ci. The specification holds the model to the extracted
-core, against which it fails at every corner. CI compares it with the schematic core, for the reason above. The model's read error is its own reading of
-the schematic blocks, so model_read_error is not shown met at any corner while the model follows the
-schematic core. The slow
-column is at -40 C and the fast column at 125 C, as their corners are; the LO phase at slow is
-taken at -40 C. The offsets are those of the nominal part (no mismatch draw): the core and trim DAC at code 16
-with the tone off, and at the nearest code. The part model adds a seeded draw with a sigma of 1.9 mV.
+core, against which it fails at every corner. CI compares it with the schematic core, for the reason above.
+The model's read error is its own reading of the schematic blocks, so model_read_error is not shown met at any
+corner while the model follows the schematic core. The slow column is at -40 C and the fast column at 125 C,
+as their corners are; the LO phase at slow is taken at -40 C. The offsets are those of the nominal part (no
+mismatch draw): the core and trim DAC at code 16 with the tone off, and at the nearest code. The part model
+adds a seeded draw with a sigma of 1.9 mV.
 
 Model sweeps
 ~~~~~~~~~~~~
