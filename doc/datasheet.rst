@@ -60,7 +60,7 @@ chain_range, 250 mV                0.0069                                       
 limiter_full                       -0.24 / -0.12   -0.14 / 0.47 dB -0.34 / -0.45   at most 0.2 dB lim   sch.
 model_read_error                   0.32 dB         1.18 dB         0.26 dB         at most 0.5 dB model model
 model_agreement, schematic core    3.0 %           12.0 %          3.8 %           at most 5 %    model model
-model_agreement, extracted core    30 % low        75 % low        18 % low        at most 5 %    model model
+model_agreement, extracted core    0.173, 30 % low 0.039, 75 % low 0.238, 18 % low at most 5 %    model model
                                                                                                   ci    extr.
 decimator_bench                    0 failures                                      0              dec   RTL
 decimator_reset                    0 unknown bits                                  0              dec   RTL
@@ -82,12 +82,12 @@ dec   ``signoff sim`` of the decimator benches on 88c92fb (the same figures as i
 
 "sch." is the schematic core (``det_core.spice`` with estimated wire loads) and "extr." the drawn core,
 extracted. The specification judges read_error, conversion_gain and model_agreement on the extracted core,
-which the macro's configuration does not simulate yet, so its read_error and conversion_gain figures above
-are the schematic core's. On the extracted core read_error fails at every corner, so the 0.24 dB at tt is
-not a pass. The model takes its parameters from the schematic blocks and reads 0.173, 0.039 and 0.238 V/V at
-100 mV, 30, 75 and 18 % below the extracted core's core_gain, so model_agreement fails at every corner, and
-model_read_error is not shown met at any corner while the model follows the schematic core. The tap_load
-figures are the schematic core's too, and the drawn core loads the tap more.
+which the macro's configuration does not simulate yet, so its read_error and conversion_gain figures above are
+the schematic core's. On the extracted core read_error fails at every corner, so the 0.24 dB at tt is not a
+pass. The model takes its parameters from the schematic blocks, so its gain at 100 mV falls short of the
+extracted core's core_gain at every corner, and model_read_error is not shown met at any corner while the
+model follows the schematic core. The tap_load figures are the schematic core's too, and the drawn core loads
+the tap more.
 
 A figure that names "k/n" is the worst of the k runs that finished; the others stopped in ngspice with
 'timestep too small', in the limiter's npn13G2 devices or at a clock-phase edge. The rows that miss are in
@@ -274,13 +274,11 @@ CPU time of the bench, of it the core run    215 s, 154 s   160 s, 104 s   209 s
 ============================================ ============== ============== ============== ===============
 
 The figures are from the model bench runs of ``make sweep-level`` (commits 89d8d60 to cb3d08f), except the
-extracted core's gain, which is the core bench's in ci. The specification holds the model to the extracted
-core, against which it fails at every corner. CI compares it with the schematic core, for the reason above.
-The model's read error is its own reading of the schematic blocks, so model_read_error is not shown met at any
-corner while the model follows the schematic core. The slow column is at -40 C and the fast column at 125 C,
-as their corners are; the LO phase at slow is taken at -40 C. The offsets are those of the nominal part (no
-mismatch draw): the core and trim DAC at code 16 with the tone off, and at the nearest code. The part model
-adds a seeded draw with a sigma of 1.9 mV.
+extracted core's gain, which is the core bench's in ci. CI compares the model with the schematic core, for the
+reason above, and the specification with the extracted one (Results). The slow column is at -40 C and the fast
+column at 125 C, as their corners are; the LO phase at slow is taken at -40 C. The offsets are those of the
+nominal part (no mismatch draw): the core and trim DAC at code 16 with the tone off, and at the nearest code.
+The part model adds a seeded draw with a sigma of 1.9 mV.
 
 Model sweeps
 ~~~~~~~~~~~~

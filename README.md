@@ -55,11 +55,10 @@ A figure that names "k of n" is the worst of the runs that finished; the others 
 'timestep too small', in the limiter's npn13G2 devices or near a clock-phase edge. The misses at slow come
 from the LO's phase: the LO lags the tone at the ring by about 80 degrees at slow and -40 C against 28 to 48
 elsewhere. The specification judges read_error, conversion_gain and model_agreement on the extracted core,
-which the macro's configuration does not simulate yet, so the macro's figures in those rows are the schematic
-core's. The schematic's wire loads read lower than the drawn core (0.035 against 0.155 V/V at slow), and
-read_error fails on the extracted core at every corner. The model takes its parameters from the schematic
-blocks, so it is 18 to 75 % below the extracted core and its read error says nothing about the drawn core. The
-drawn core passes DRC and LVS (131 devices, 11 ports) and its layout fault is caught. The RF+ ladder that
+which the macro's configuration does not simulate yet, so the figures that CI prints for those rows are the
+schematic core's. The schematic's wire loads read lower than the drawn core (0.035 against 0.155 V/V at slow).
+The model takes its parameters from the schematic blocks, so its read error says nothing about the drawn core.
+The drawn core passes DRC and LVS (131 devices, 11 ports) and its layout fault is caught. The RF+ ladder that
 centres the LO phase loads RFIN, so the tap sees about 250 fF with the schematic core, and more with the drawn
 one. The datasheet has the ports, the offsets before and after trim, the noise estimate, the production trim
 of model parts, the crossings and the curves.
